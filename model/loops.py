@@ -1,57 +1,95 @@
-"""Phase margins for the loop benches, from the Tian runs that benches/decks.py lays out."""
+"""Phase margins for the loop benches, from the Tian runs and operating points that each deck writes."""
 
-import importlib.util
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from model.measure import loop_gain_files, phase_margin, read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-
-# bench: (break, feed, figure)
+# bench: (break, feed, figure); feed c is the chain, v is VIN held as by a parallel macro
 FIGURES = {
     "loop": [("fb", "c", "pm_voltage_deg"), ("iref", "c", "pm_shunt_deg"),
              ("fb", "v", "pm_parallel_deg")],
     "eqloop": [("eq", "c", "pm_deg")],
     "fvfloop": [("fvf", "c", "pm_deg")],
 }
+COLUMNS = ("chain_ma", "load_ma", "vout_set", "held", "v(vin)", "v(vout)", "i(vsup)")
 
 
-def _load_decks():
-    spec = importlib.util.spec_from_file_location("decks", ROOT / "benches" / "decks.py")
-    decks = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(decks)
-    return decks
+@dataclass
+class Point:
+    name: str
+    feed: str
+    chain_ma: float
+    load_ma: float
+    vout_set: float
+    vin: float
+    vout: float
+    chain: float
 
 
-DECKS = _load_decks()
+def point_name(feed, chain_ma, load_ma, vout_set):
+    """c80_60_1v0 for 80 mA from the chain, 60 mA load and the 1.0 V setting."""
+    return f"{feed}{chain_ma:g}_{load_ma:g}_{vout_set:.1f}".replace(".", "v")
 
 
-def load_points():
-    return {"c": DECKS.CURRENT_FED, "v": DECKS.VOLTAGE_FED}
-
-
-def check_operating_point(folder, name, chain_ma, out):
-    """The trimmed operating point must regulate, or its margins mean nothing."""
-    data = read_wrdata(folder / f"op_{name}.txt")
+def read_point(folder, name):
+    """A point's settings and operating point from its op file, which must agree with its name."""
+    path = folder / f"op_{name}.txt"
+    data = read_wrdata(path, COLUMNS)
+    rows = len(data["chain_ma"])
+    if rows != 1:
+        raise ValueError(f"{path}: {rows} rows, where an operating point has one")
     values = {key: float(vector[0].real) for key, vector in data.items()}
-    vset = DECKS.SETTING[out]
-    vout, vin, chain = values["v(vout)"], values["v(vin)"], -values["i(vsup)"]
-    if abs(vout - vset) > 0.05 or not 1.3 < vin < 2.0 or abs(chain - chain_ma / 1000) > 2e-4:
-        raise ValueError(f"{name}: operating point off, VIN {vin:.3f} V, VOUT {vout:.3f} V, "
-                         f"chain {1000 * chain:.2f} mA")
+    if values["held"] not in (0, 1):
+        raise ValueError(f"{path}: held is {values['held']:g}, not 0 or 1")
+    feed = "v" if values["held"] else "c"
+    written = point_name(feed, values["chain_ma"], values["load_ma"], values["vout_set"])
+    if written != name:
+        raise ValueError(f"{path}: its columns describe point {written}")
+    return Point(name, feed, values["chain_ma"], values["load_ma"], values["vout_set"],
+                 values["v(vin)"], values["v(vout)"], -values["i(vsup)"])
+
+
+def read_points(folder):
+    """The points in the order the deck ran them, from the list it writes once every point is done."""
+    path = folder / "points.txt"
+    names = path.read_text(encoding="ascii").split()
+    if not names:
+        raise ValueError(f"{path}: no points")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: a point is listed twice")
+    stray = sorted({file.name for file in folder.glob("op_*.txt")} - {f"op_{name}.txt" for name in names})
+    if stray:
+        raise ValueError(f"{path}: {', '.join(stray)} not listed")
+    return [read_point(folder, name) for name in names]
+
+
+def check_operating_point(point):
+    """The trimmed operating point must regulate, or its margins mean nothing."""
+    if (abs(point.vout - point.vout_set) > 0.05 or not 1.3 < point.vin < 2.0
+            or abs(point.chain - point.chain_ma / 1000) > 2e-4):
+        raise ValueError(f"{point.name}: operating point off, VIN {point.vin:.3f} V, "
+                         f"VOUT {point.vout:.3f} V, chain {1000 * point.chain:.2f} mA")
 
 
 def margins(bench, folder):
-    points = load_points()
+    points = read_points(folder)
+    feeds = {feed for _, feed, _ in FIGURES[bench]}
+    for point in points:
+        if point.feed not in feeds:
+            raise ValueError(f"{point.name}: bench {bench} has no figure for this feed")
+        check_operating_point(point)
+
     lines = []
     for brk, feed, figure in FIGURES[bench]:
-        for chain_ma, load_ma, out in points[feed]:
-            name = DECKS.point_name(feed, chain_ma, load_ma, out)
-            check_operating_point(folder, name, chain_ma, out)
-            freq, gain = loop_gain_files(folder / f"{brk}_{name}_v.txt",
-                                         folder / f"{brk}_{name}_i.txt")
+        chosen = [point for point in points if point.feed == feed]
+        if not chosen:
+            raise ValueError(f"no point for {figure}")
+        for point in chosen:
+            freq, gain = loop_gain_files(folder / f"{brk}_{point.name}_v.txt",
+                                         folder / f"{brk}_{point.name}_i.txt")
             pm, fc = phase_margin(freq, gain)
             lines.append(f"{figure} = {pm:.2f}")
             lines.append(f"{figure.replace('pm_', 'fc_').replace('_deg', '')}_hz = {fc:.4g}")

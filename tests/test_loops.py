@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,9 @@ sys.path.insert(0, str(ROOT))
 from model import loops  # noqa: E402
 
 FREQ = np.logspace(2, 8, 121)
+CASES = Path(__file__).resolve().parent / "cases"
+# the points of an eqloop run: chain mA, load mA, output setting
+POINTS = [(chain, load, vset) for chain in (80, 120) for load in (0, 60) for vset in (1.2, 1.0)]
 
 
 def write_complex(path, names, columns):
@@ -40,24 +44,24 @@ def write_point(folder, brk, name, loop, node):
                   [np.ones(len(FREQ), complex), np.zeros(len(FREQ), complex)])
 
 
-def write_op(folder, name, vin, vout, chain):
+def write_op(folder, name, chain_ma, load_ma, vset, vin, vout, chain, held=0):
     folder.joinpath(f"op_{name}.txt").write_text(
-        "ref v(vin) v(vout) v(xdut.g) v(xdut.h) i(vsup)\n"
-        f"0.6 {vin} {vout} 0.35 0.7 {-chain}\n")
+        "ref chain_ma load_ma vout_set held v(vin) v(vout) v(xdut.g) v(xdut.h) i(vsup)\n"
+        f"0.6 {chain_ma} {load_ma} {vset} {held} {vin} {vout} 0.35 0.7 {-chain}\n")
 
 
 @pytest.fixture
 def eqloop_folder(tmp_path):
     """An eqloop run whose margins differ point by point, crossover at 1 MHz."""
-    points = loops.load_points()["c"]
     margins = {}
-    for k, (chain_ma, load_ma, out) in enumerate(points):
-        name = f"c{chain_ma}_{load_ma}_{out}"
+    for k, (chain_ma, load_ma, vset) in enumerate(POINTS):
+        name = loops.point_name("c", chain_ma, load_ma, vset)
         fp = 1e6 * (0.5 + k)
         margins[name] = 90 - math.degrees(math.atan(1e6 / fp))
         write_point(tmp_path, "eq", name, integrator_pole(1e6, fp), "v(EQG)")
-        write_op(tmp_path, name, 1.25 + 0.004 * chain_ma, 1.2 if out == "1v2" else 1.0,
+        write_op(tmp_path, name, chain_ma, load_ma, vset, 1.25 + 0.004 * chain_ma, vset,
                  chain_ma / 1000)
+    tmp_path.joinpath("points.txt").write_text(" ".join(margins) + "\n")
     return tmp_path, margins
 
 
@@ -84,6 +88,44 @@ def test_margins_missing_run_fails(eqloop_folder):
         loops.margins("eqloop", folder)
 
 
+@pytest.mark.parametrize("missing", ["op_c80_60_1v0.txt", "points.txt"])
+def test_margins_missing_point_file_fails(eqloop_folder, missing):
+    folder, _ = eqloop_folder
+    folder.joinpath(missing).unlink()
+    with pytest.raises(OSError):
+        loops.margins("eqloop", folder)
+
+
+@pytest.mark.parametrize("case", ["loops_op_mislabelled.txt", "loops_op_no_settings.txt",
+                                  "loops_op_truncated.txt"])
+def test_margins_garbled_point_file_fails(eqloop_folder, case):
+    folder, _ = eqloop_folder
+    shutil.copy(CASES / case, folder / "op_c80_0_1v2.txt")
+    with pytest.raises(ValueError):
+        loops.margins("eqloop", folder)
+
+
+def test_margins_point_list_must_match(eqloop_folder):
+    folder, _ = eqloop_folder
+    points = folder / "points.txt"
+    names = points.read_text().split()
+
+    points.write_text("\n")
+    with pytest.raises(ValueError, match="no points"):
+        loops.margins("eqloop", folder)
+
+    # an op file that the list leaves out
+    points.write_text(" ".join(names[1:]) + "\n")
+    with pytest.raises(ValueError, match="not listed"):
+        loops.margins("eqloop", folder)
+
+    # eqloop has no figure for a point with VIN held
+    write_op(folder, "v80_0_1v2", 80, 0, 1.2, 1.57, 1.2, 0.080, held=1)
+    points.write_text(" ".join(names + ["v80_0_1v2"]) + "\n")
+    with pytest.raises(ValueError, match="no figure"):
+        loops.margins("eqloop", folder)
+
+
 @pytest.mark.parametrize("vin, vout, chain", [
     (1.57, 0.65, 0.080),   # wrong state: output far from its setting
     (1.25, 1.2, 0.080),    # VIN below the window
@@ -91,7 +133,7 @@ def test_margins_missing_run_fails(eqloop_folder):
 ])
 def test_margins_off_operating_point_fails(eqloop_folder, vin, vout, chain):
     folder, _ = eqloop_folder
-    write_op(folder, "c80_0_1v2", vin, vout, chain)
+    write_op(folder, "c80_0_1v2", 80, 0, 1.2, vin, vout, chain)
     with pytest.raises(ValueError):
         loops.margins("eqloop", folder)
 
@@ -108,6 +150,7 @@ def test_command_line_exit_codes(eqloop_folder):
                          capture_output=True, text=True, timeout=60)
     assert bad.returncode == 1
     assert bad.stdout == ""
+    assert "op_c80_0_1v2.txt" in bad.stderr
     unknown = subprocess.run([sys.executable, "-m", "model.loops", "nokind"], cwd=ROOT, env=env,
                              capture_output=True, text=True, timeout=60)
     assert unknown.returncode == 2
