@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff decks tables layout plot crossings clean
+.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet clean
 
 all: test
 
@@ -16,12 +16,12 @@ setup:
 
 # chain bench at tt: VIN, output error and law error at each plateau,
 # then signoff's exit status
-sim: setup decks
+sim: setup
 	@$(SIGNOFF) sim signoff/tolmir.toml chain --corner tt; status=$$?; \
 	  grep -E '^(vin_v|vout_err_mv|law_err_mv|g_v) = ' build/signoff/tolmir.sim.chain/spec/chain/tt/run.log; \
 	  exit $$status
 
-test: setup decks layout pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,27 +33,43 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# generated benches, rewritten from their script
-decks:
-	$(PYTHON) benches/decks.py
-
 # drawn core: GDS and strap report, then the extraction with merged parallel
-# devices that the benches simulate
+# devices that the benches simulate; both are moved into place whole, because
+# benches of other targets may be reading them
 layout:
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
-	rm -f build/layout/tolmir_core.spice
-	cd build/layout && GDS=../gds/tolmir_core.gds OUT=tolmir_core.spice $(MAGIC) -dnull -noconsole \
+	rm -f build/layout/tolmir_core.partial.spice
+	cd build/layout && GDS=../gds/tolmir_core.gds OUT=tolmir_core.partial.spice $(MAGIC) -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/merged.tcl > merged.log
-	test -s build/layout/tolmir_core.spice
+	test -s build/layout/tolmir_core.partial.spice
+	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
 
 # picture of the drawn core for the documents
 plot: layout
 	$(PYTHON) layout/plot.py
 
 # each block's shortest bench at the crossing corners, outside CI; writes runs/crossings.md
-crossings: setup decks layout
+crossings: setup layout
 	$(PYTHON) benches/crossings.py
+
+# 0 to 200 mA ramp into two macros at tt, outside CI; writes runs/ramp.md and runs/ramp.csv,
+# and a failed run is recorded there too
+ramp: setup layout
+	@mkdir -p build; start=$$(date +%s); \
+	  $(SIGNOFF) sim signoff/records/ramp.toml ramp --corner tt --samples 0 --out build/ramp > build/ramp.log 2>&1; \
+	  status=$$?; \
+	  $(PYTHON) benches/ramp_record.py --status $$status --seconds $$(($$(date +%s) - start)) --log build/ramp.log
+
+# thousand-draw share statistics and power-up sweeps on the model, outside CI;
+# writes runs/records.md, runs/records_share.csv and runs/records_powerup.csv
+records: setup layout
+	$(PYTHON) benches/records.py
+
+# runs the datasheet's benches into build/datasheet, draws doc/plots and rewrites
+# the tables of doc/datasheet.rst
+datasheet: setup layout plot
+	$(PYTHON) doc/datasheet.py
 
 # gm/ID tables from the kit's devices
 tables:

@@ -193,3 +193,36 @@ resistor also sets a pole with the capacitance at A, so it was cut from 31 to 28
 gave 48.3 degrees there and took the voltage loop at ss_cold from 54.6 to 49.7 degrees. A
 larger feed-forward capacitor on the divider (3.5 pF) made the held-VIN margin worse, 42.5
 degrees.
+
+Pass-array fit with 37 % error
+------------------------------
+The model's power-up first fitted the pass array with an alpha-power law (saturation current
+as a power of the overdrive, with a quadratic triode region). Over the table that the model
+bench sweeps (VSG 0.9 to 1.5 V, currents of 2 mA to 0.3 A), its relative error was 37 % rms at
+tt, because the array at power-up works near threshold, where that law has no weak-inversion
+tail. The fit is now the EKV form, forward less reverse current with a slope factor, which
+holds 2.4 to 4.2 % rms over the three corners.
+
+Power-up overshoot read 4 points high by the model
+--------------------------------------------------
+The first power-up model turned the shunt on through A3 alone, at the speed of the block bench
+in which A3 pulls H up with its 40 uA standing current (0.33 to 0.84 us to reach 10 to
+120 mA). It read 9.9 % of overshoot at tt for 120 mA without load, where the transistors give
+6.0 %. In the circuit the clamp drives H long before A1 has lifted G, and H charges fast
+because Rz keeps Cc off it at first. The model bench now also turns the shunt on through the
+clamp (FB stepped to twice the clamp's onset against A3 holding H down, 0.05 to 0.09 us), and
+the model takes whichever path turns the shunt on first. It now reads 4.9 % in that case.
+
+A1's power-up delay missed at ff_hot
+------------------------------------
+The model bench's A1 transient ran 4 us, and at ff_hot G had only reached 0.46 V of the
+0.51 V it needs at 80 mA, so the measure failed and voided the run. A1 slews its lag-lead
+capacitor with a tail current that is lowest there. The transient now runs 12 us.
+
+Clamp turn-on never reached in one mismatch sample
+--------------------------------------------------
+The first sampled run of the model bench (30 fixed-seed samples at tt) lost sample 13: with the
+clamp's FB at twice its nominal onset, that sample's clamp did not overcome A3 holding H down,
+the shunt never turned on, and the measure of its turn-on time failed. This is the case in
+which power-up waits for A1 to lift G. The bench now reads 1000 us for a level that the
+shunt does not reach within the run, and the model then turns the shunt on through A3.

@@ -582,7 +582,10 @@ def main():
     for cell in cut_cells.values():
         library.remove(cell)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
+    # written beside and moved, so that a run reading the GDS never sees half a file
+    partial = f"{args.out}.partial"
+    library.write_gds(partial)
+    os.replace(partial, args.out)
     if k_error > K_LIMIT or over:
         print(f"tolmir_core: the straps fail: k error {k_error:.3f} %, density over the limit in {over or 'none'}")
         return 1

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Long records on the model: share statistics over a thousand mismatch draws, and power-up sweeps; writes runs/records*.
+
+The model's parameters come from the model bench at each corner, and their
+mismatch spread from the same bench run over fixed-seed samples at tt. The
+transistor figures beside them are the share bench's own samples, run here,
+and the power-up cases of the newest CI record in runs/.
+"""
+
+import csv
+import datetime
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from model import tolmir  # noqa: E402
+
+BUILD = ROOT / "build" / "records"
+RUNS = ROOT / "runs"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SAMPLES = 30
+DRAWS = 1000
+SEED = 1
+CHAINS = (0.08, 0.1, 0.12)
+LOADS = (0.0, 0.03, 0.06)
+COMMANDS = []
+
+
+class RecordError(Exception):
+    pass
+
+
+def sim(bench, corner, samples, name):
+    out = BUILD / name
+    command = ["signoff", "sim", "signoff/tolmir.toml", bench, "--corner", corner,
+               "--samples", str(samples), "--out", str(out.relative_to(ROOT))]
+    COMMANDS.append(" ".join(command))
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"{' '.join(command)} exited with {result.returncode}")
+    return out / "spec" / bench
+
+
+def load(folder):
+    path = folder / "params.json"
+    if not path.exists():
+        raise RecordError(f"{path.relative_to(ROOT)} is missing")
+    return tolmir.Parameters.from_json(path.read_text())
+
+
+def mismatch_sigmas(samples):
+    """Spread of the parameters that set VIN, over the sampled block benches: relative for k, R3 and m."""
+    k = np.array([p.k_core["1.2"][1] for p in samples])
+    r3 = np.array([p.r3_ohm[2] for p in samples])
+    vos = np.array([p.vos_fvf[2] for p in samples])
+    copy = np.array([p.copy_gain[2] for p in samples])
+    cmp = np.array([tolmir.line(0.07, p.cmp_shunt["1.2"], p.cmp_error["1.2"]) for p in samples])
+    return {
+        "k": float(np.std(k, ddof=1) / np.mean(k)),
+        "r3": float(np.std(r3, ddof=1) / np.mean(r3)),
+        "vos": float(np.std(vos, ddof=1)),
+        "copy": float(np.std(copy, ddof=1) / np.mean(copy)),
+        "cmp": float(np.std(cmp, ddof=1)),
+    }
+
+
+def transistor_shares(folder):
+    """inst1_dev_pct of each mismatch sample of the share bench, from its run logs."""
+    values = []
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        found = re.findall(r"^inst1_dev_pct = (\S+)$", log.read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise RecordError(f"{log.relative_to(ROOT)}: {len(found)} share figures")
+        values.append(float(found[0]))
+    if len(values) != SAMPLES:
+        raise RecordError(f"share bench: {len(values)} of {SAMPLES} samples")
+    return np.array(values)
+
+
+def ci_powerup():
+    """Power-up overshoot and VIN peak of the newest CI record, by corner and case, as the benches print them."""
+    records = sorted(RUNS.glob("signoff-*-values.csv"))
+    if not records:
+        raise RecordError("no CI record runs/signoff-*-values.csv")
+    rows = list(csv.DictReader(records[-1].open()))
+    cases = {}
+    # powerup bench: each output, 120 mA without load, then 80 mA with 60 mA
+    order = [(0.12, 0.0, "1.2"), (0.08, 0.06, "1.2"), None, (0.12, 0.0, "1.0"), (0.08, 0.06, "1.0"), None]
+    for figure, key in (("powerup_cases_overshoot", "overshoot"), ("powerup_cases_vin_peak", "vin_peak")):
+        for corner in CORNERS:
+            values = [float(row["value"]) for row in rows if row["row"] == figure and row["where"] == corner]
+            if len(values) != len(order):
+                raise RecordError(f"{records[-1].name}: {len(values)} values of {figure} at {corner}")
+            for case, value in zip(order, values):
+                if case:
+                    cases.setdefault((corner,) + case, {})[key] = value
+    # chain bench: 100 mA with 30 mA, each output
+    for figure, key in (("powerup_overshoot", "overshoot"), ("powerup_vin_peak", "vin_peak")):
+        for corner in CORNERS:
+            values = [float(row["value"]) for row in rows if row["row"] == figure and row["where"] == corner]
+            if len(values) != 2:
+                raise RecordError(f"{records[-1].name}: {len(values)} values of {figure} at {corner}")
+            for setting, value in zip(tolmir.SETTINGS, values):
+                cases.setdefault((corner, 0.1, 0.03, setting), {})[key] = value
+    return records[-1].name, cases
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    lines = ["# Long records on the model",
+             "",
+             f"Generated by benches/records.py (`make records`), {started:%Y-%m-%d %H:%M} UTC. "
+             "Figures marked model come from model/tolmir.py with parameters from the model bench "
+             "(block benches on transistors, the core extracted); figures marked transistors come from "
+             "the run named beside them.",
+             ""]
+    try:
+        # parameters at each corner, and their spread over fixed-seed samples at tt
+        nominal = {corner: load(sim("model", corner, 0, f"model_{corner}") / corner) for corner in CORNERS}
+        sampled_folder = sim("model", "tt", SAMPLES, "model_samples")
+        samples = [load(sampled_folder / f"tt_sample_{n}") for n in range(1, SAMPLES + 1)]
+        sigmas = mismatch_sigmas(samples)
+        shares_folder = sim("share", "tt", SAMPLES, "share_samples")
+        transistor = transistor_shares(shares_folder)
+
+        # share statistics
+        deviations = tolmir.share_statistics(nominal["tt"], sigmas, samples=DRAWS, seed=SEED)
+        with open(RUNS / "records_share.csv", "w", newline="") as handle:
+            handle.write("# generated by benches/records.py: deviation of the 1.2 V macro's current "
+                         "from half of 200 mA, model, tt, one row a mismatch draw\n")
+            writer = csv.writer(handle)
+            writer.writerow(["draw", "inst1_dev_pct"])
+            for draw, value in enumerate(deviations, start=1):
+                writer.writerow([draw, f"{value:.4f}"])
+
+        lines += ["## Share under mismatch", "",
+                  "Two macros (1.2 V with 50 mA, 1.0 V with 10 mA) on 200 mA at tt. The model draws k, R3, "
+                  "the FVF's offset, the Iref copy and the comparison error of each macro independently, "
+                  f"with the spread that the model bench showed over {SAMPLES} fixed-seed samples.", "",
+                  "| Parameter | Sigma over the samples |", "|---|---|",
+                  f"| k | {100 * sigmas['k']:.3f} % |",
+                  f"| R3 | {100 * sigmas['r3']:.3f} % |",
+                  f"| FVF offset | {1000 * sigmas['vos']:.3f} mV |",
+                  f"| Iref copy | {100 * sigmas['copy']:.3f} % |",
+                  f"| comparison error at 70 mA shunt | {1e6 * sigmas['cmp']:.3f} uA |", "",
+                  "| Figure | Model, 1,000 draws | Transistors, 30 samples (share bench) |", "|---|---|---|",
+                  f"| sigma of one macro's share | {np.std(deviations, ddof=1):.3f} % | "
+                  f"{np.std(transistor, ddof=1):.3f} % |",
+                  f"| mean | {np.mean(deviations):.3f} % | {np.mean(transistor):.3f} % |",
+                  f"| worst magnitude | {np.max(np.abs(deviations)):.3f} % | {np.max(np.abs(transistor)):.3f} % |",
+                  "", "The 1,000 draws are in records_share.csv.", ""]
+
+        # power-up sweeps
+        record, measured = ci_powerup()
+        rows = []
+        for corner in CORNERS:
+            for setting in tolmir.SETTINGS:
+                for chain in CHAINS:
+                    for load_a in LOADS:
+                        case = tolmir.powerup(nominal[corner], chain, load_a, setting)
+                        seen = measured.get((corner, chain, load_a, setting), {})
+                        rows.append([corner, setting, round(1000 * chain), round(1000 * load_a),
+                                     f"{case['overshoot_pct']:.2f}", f"{case['vin_peak_v']:.4f}",
+                                     f"{case['setting_us']:.2f}", f"{case['regulate_us']:.2f}",
+                                     f"{seen['overshoot']:.2f}" if seen else "",
+                                     f"{seen['vin_peak']:.4f}" if seen else ""])
+        with open(RUNS / "records_powerup.csv", "w", newline="") as handle:
+            handle.write(f"# generated by benches/records.py: power-up on the model; transistor columns from {record}\n")
+            writer = csv.writer(handle)
+            writer.writerow(["corner", "vout_v", "chain_ma", "load_ma", "overshoot_pct", "vin_peak_v",
+                             "setting_us", "regulate_us", "transistor_overshoot_pct", "transistor_vin_peak_v"])
+            writer.writerows(rows)
+
+        overshoot = max(float(row[4]) for row in rows)
+        vin_peak = max(float(row[5]) for row in rows)
+        slowest = max(float(row[7]) for row in rows)
+        compared = [row for row in rows if row[8]]
+        lines += ["## Power-up", "",
+                  "Power-up from zero chain current with 1 us edges, on the model, at every corner, both outputs, "
+                  "80, 100 and 120 mA and 0, 30 and 60 mA of load (54 cases in records_powerup.csv). "
+                  "The pass array is in triode with G at AGND until VOUT reaches its setting.", "",
+                  "| Figure | Model, worst of 54 cases | Limit |", "|---|---|---|",
+                  f"| VOUT overshoot | {overshoot:.2f} % | 10 % |",
+                  f"| VIN peak | {vin_peak:.4f} V | 1.95 V |",
+                  f"| time to regulate | {slowest:.1f} us | none |", "",
+                  f"Against the transistors of {record} (chain bench at 100 mA with 30 mA, power-up bench at "
+                  "120 mA without load and 80 mA with 60 mA, extracted core):", "",
+                  "| Corner | VOUT | Chain | Load | Model overshoot | Transistor overshoot | Model VIN peak | Transistor VIN peak |",
+                  "|---|---|---|---|---|---|---|---|"]
+        lines += [f"| {r[0]} | {r[1]} V | {r[2]} mA | {r[3]} mA | {r[4]} % | {r[8]} % | {r[5]} V | {r[9]} V |"
+                  for r in compared]
+        gaps = [float(r[4]) - float(r[8]) for r in compared]
+        lines += ["", f"The model's overshoot less the transistors' runs from {min(gaps):.2f} to "
+                  f"{max(gaps):.2f} points over these {len(compared)} cases.", ""]
+        status = 0
+        outcome = (f"share sigma {np.std(deviations, ddof=1):.3f} % (model) against "
+                   f"{np.std(transistor, ddof=1):.3f} % (transistors); worst overshoot {overshoot:.2f} %")
+    except (RecordError, ArithmeticError, ValueError, KeyError, OSError) as error:
+        lines += ["## Failed", "", f"The records did not complete: {error}", ""]
+        status = 1
+        outcome = str(error)
+
+    lines += ["## Commands", "", "```"] + COMMANDS + ["```", ""]
+    (RUNS / "records.md").write_text("\n".join(lines))
+
+    # one line a run, failures too
+    history = RUNS / "records_history.csv"
+    if not history.exists():
+        history.write_text("# generated by benches/records.py: one row for each run of make records\n"
+                           "started_utc,status,detail\n")
+    detail = outcome.replace(",", ";")
+    with open(history, "a") as handle:
+        handle.write(f"{started:%Y-%m-%d %H:%M},{'passed' if status == 0 else 'failed'},{detail}\n")
+    print("\n".join(lines))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
