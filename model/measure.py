@@ -167,6 +167,43 @@ def share_dev_pct(i1, i2):
     return 100 * (i1 / total - 0.5) / 0.5
 
 
+# Below 10 mA the two currents are too small to form a ratio. Two instances
+# in their 80 to 120 mA range take 160 mA or more, and the ramp ends at 200 mA.
+RAMP_FLOOR = 10e-3
+RAMP_WINDOW = (160e-3, 200e-3)
+
+
+def share_imbalance_pct(first, second):
+    """share_dev_pct at each sample of two current vectors, that is (first - second) / (first + second) in percent."""
+    first = _finite("first current", np.asarray(first, dtype=float))
+    second = _finite("second current", np.asarray(second, dtype=float))
+    if len(first) != len(second):
+        raise ValueError("the two currents differ in length")
+    return np.array([share_dev_pct(a, b) for a, b in zip(first, second)])
+
+
+def imbalance_peak(time, first, second, low, high=math.inf):
+    """Largest |imbalance| over the samples whose total first + second lies in low <= total <= high, as (magnitude, signed, total, time)."""
+    time = _finite("time", np.asarray(time, dtype=float))
+    first = _finite("first current", np.asarray(first, dtype=float))
+    second = _finite("second current", np.asarray(second, dtype=float))
+    if not len(time) == len(first) == len(second):
+        raise ValueError("time and currents differ in length")
+    if not low > 0:
+        raise ValueError(f"lowest total {low} is not positive")
+    if not high > low:
+        raise ValueError(f"total range [{low}, {high}] is empty")
+
+    total = first + second
+    inside = (total >= low) & (total <= high)
+    if not np.any(inside):
+        raise ValueError(f"no samples with a total current in [{low}, {high}]")
+    imbalance = share_imbalance_pct(first[inside], second[inside])
+    k = int(np.argmax(np.abs(imbalance)))
+    return (float(abs(imbalance[k])), float(imbalance[k]),
+            float(total[inside][k]), float(time[inside][k]))
+
+
 def slope_ohm(current, voltage):
     """Least-squares slope dV/dI of a voltage-current characteristic."""
     current = _finite("current", np.asarray(current, dtype=float))
@@ -259,6 +296,31 @@ def _run_share(args):
     return [(args.name, share_dev_pct(first[0], second[0]))]
 
 
+def _run_ramp(args):
+    data = read_wrdata(args.file, [args.first, args.second])
+    time = _vector(data, next(iter(data)), args.file)
+    first = _vector(data, args.first, args.file)
+    second = _vector(data, args.second, args.file)
+    low, high = args.window
+
+    magnitude, signed, total, when = imbalance_peak(time, first, second, args.floor)
+    window_magnitude, window_signed, window_total, _ = imbalance_peak(time, first, second, low, high)
+    total_all = first + second
+    covered = total_all[(total_all >= low) & (total_all <= high)]
+    name = args.name
+    return [
+        (f"{name}_peak_pct", magnitude),
+        (f"{name}_peak_signed_pct", signed),
+        (f"{name}_peak_chain_ma", 1e3 * total),
+        (f"{name}_peak_time_us", 1e6 * when),
+        (f"{name}_window_peak_pct", window_magnitude),
+        (f"{name}_window_signed_pct", window_signed),
+        (f"{name}_window_chain_ma", 1e3 * window_total),
+        (f"{name}_window_from_ma", 1e3 * covered.min()),
+        (f"{name}_window_to_ma", 1e3 * covered.max()),
+    ]
+
+
 def _run_peak(args):
     data = read_wrdata(args.file, [args.vector])
     time = _vector(data, next(iter(data)), args.file)
@@ -305,6 +367,17 @@ def _parser():
     share.add_argument("--second", required=True)
     share.add_argument("--name", default="share")
     share.set_defaults(run=_run_share)
+
+    ramp = kinds.add_parser("ramp", help="peak share imbalance of two instances along a chain ramp")
+    ramp.add_argument("file")
+    ramp.add_argument("--first", required=True)
+    ramp.add_argument("--second", required=True)
+    ramp.add_argument("--floor", type=float, default=RAMP_FLOOR,
+                      help="lowest total current counted, in A")
+    ramp.add_argument("--window", type=float, nargs=2, default=RAMP_WINDOW,
+                      metavar=("LOW", "HIGH"), help="operating window of the total current, in A")
+    ramp.add_argument("--name", default="imbalance")
+    ramp.set_defaults(run=_run_ramp)
 
     peak = kinds.add_parser("peak", help="largest deviation from a reference")
     peak.add_argument("file")

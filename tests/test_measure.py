@@ -333,6 +333,51 @@ def test_settled_value_rejects_single_sample():
         measure.settled_value([0, 1, 2, 3], [1, 1, 1, 1], 0.5, 1.5)
 
 
+# share imbalance along a ramp
+
+def test_imbalance_is_share_deviation():
+    imbalance = measure.share_imbalance_pct([0.052, 0.048, 0.03], [0.048, 0.052, 0.01])
+    np.testing.assert_allclose(imbalance, [4.0, -4.0, 50.0], rtol=1e-12)
+
+
+def test_imbalance_peak_on_ramp():
+    data = measure.read_wrdata(CASES / "measure_ramp.txt", ["i(va)", "i(vb)"])
+    time, first, second = data["time"], data["i(va)"], data["i(vb)"]
+    peak = measure.imbalance_peak(time, first, second, 10e-3)
+    assert peak == pytest.approx((8.0, 8.0, 0.05, 50e-6), rel=1e-9)
+    window = measure.imbalance_peak(time, first, second, 0.16, 0.2)
+    assert window == pytest.approx((3.0, -3.0, 0.18, 180e-6), rel=1e-9)
+    swapped = measure.imbalance_peak(time, second, first, 0.16, 0.2)
+    assert swapped == pytest.approx((3.0, 3.0, 0.18, 180e-6), rel=1e-9)
+    # the 5 mA sample at 60 % counts only below the floor
+    assert measure.imbalance_peak(time, first, second, 4e-3)[:2] == pytest.approx((60.0, 60.0))
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ([0.053, 0.0465], [0.047, 0.0535], -7.0),
+    ([0.0465, 0.053], [0.0535, 0.047], -7.0),
+    ([0.0535, 0.047], [0.0465, 0.053], 7.0),
+    ([0.047, 0.0535], [0.053, 0.0465], 7.0),
+])
+def test_imbalance_peak_picks_worst(first, second, expected):
+    magnitude, signed, total, _ = measure.imbalance_peak([0, 1e-6], first, second, 10e-3)
+    assert magnitude == pytest.approx(7.0)
+    assert signed == pytest.approx(expected)
+    assert total == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("time, first, second, low, high", [
+    ([0, 1], [0.05, 0.05], [0.05, 0.05], 0.16, 0.2),
+    ([0, 1], [0.05, 0.05], [0.05], 10e-3, math.inf),
+    ([0, 1], [0.05, math.nan], [0.05, 0.05], 10e-3, math.inf),
+    ([0, 1], [0.05, 0.05], [0.05, 0.05], 0, math.inf),
+    ([0, 1], [0.05, 0.05], [0.05, 0.05], 0.2, 0.16),
+])
+def test_imbalance_peak_rejects(time, first, second, low, high):
+    with pytest.raises(ValueError):
+        measure.imbalance_peak(time, first, second, low, high)
+
+
 # command line
 
 def test_cli_loop(deck_runs):
@@ -359,6 +404,16 @@ def test_cli_loop(deck_runs):
      {"vout_dip": 0.05, "vout_dip_signed": -0.05}),
     (["settle", CASES / "measure_step.txt", "--vector", "v(vout)", "--start", "5e-6", "--stop", "6e-6"],
      {"settle": 1.2}),
+    (["ramp", CASES / "measure_ramp.txt", "--first", "i(va)", "--second", "i(vb)"],
+     {"imbalance_peak_pct": 8.0, "imbalance_peak_signed_pct": 8.0, "imbalance_peak_chain_ma": 50.0,
+      "imbalance_peak_time_us": 50.0, "imbalance_window_peak_pct": 3.0,
+      "imbalance_window_signed_pct": -3.0, "imbalance_window_chain_ma": 180.0,
+      "imbalance_window_from_ma": 165.0, "imbalance_window_to_ma": 195.0}),
+    (["ramp", CASES / "measure_ramp.txt", "--first", "i(vb)", "--second", "i(va)", "--floor", "4e-3",
+      "--window", "0.1", "0.16", "--name", "swap"],
+     {"swap_peak_pct": 60.0, "swap_peak_signed_pct": -60.0, "swap_peak_chain_ma": 5.0,
+      "swap_peak_time_us": 1.0, "swap_window_peak_pct": 5.0, "swap_window_signed_pct": 5.0,
+      "swap_window_chain_ma": 150.0, "swap_window_from_ma": 100.0, "swap_window_to_ma": 150.0}),
     (["worst", "max", CASES / "measure_step.txt", "--vector", "v(vout)", "--name", "vout_max"],
      {"vout_max": 1.23}),
     (["worst", "min", CASES / "measure_step.txt", CASES / "measure_step.txt", "--vector", "v(vout)"],
@@ -379,6 +434,11 @@ def test_cli_figures(args, expected):
     ["slope", CASES / "measure_truncated.txt", "--current", "frequency", "--voltage", "v(out)"],
     ["share", CASES / "measure_vin_sweep.txt", "--first", "i-sweep", "--second", "v(vin)"],
     ["settle", CASES / "measure_step.txt", "--vector", "v(vnone)", "--start", "0", "--stop", "1"],
+    ["ramp", CASES / "measure_absent.txt", "--first", "i(va)", "--second", "i(vb)"],
+    ["ramp", CASES / "measure_ramp.txt", "--first", "i(va)", "--second", "i(vnone)"],
+    ["ramp", CASES / "measure_ramp_garbled.txt", "--first", "i(va)", "--second", "i(vb)"],
+    ["ramp", CASES / "measure_ramp_short.txt", "--first", "i(va)", "--second", "i(vb)"],
+    ["ramp", CASES / "measure_truncated.txt", "--first", "v(out)", "--second", "i(v1)"],
 ])
 def test_cli_fails_without_figures(args):
     result = run_cli(*args)
