@@ -87,5 +87,10 @@ foreach n 1 2
     echo "vout_end_mv = $&err"
   end
 end
+
+* waveforms of every case, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt v(vin_hi1) v(vout_hi1) v(vin_hi2) v(vout_hi2) v(vin_lo1) v(vout_lo1) v(vin_lo2) v(vout_lo2) v(vin_bo1) v(vout_bo1) v(vin_bo2) v(vout_bo2)
 .endc
 .end
