@@ -7,7 +7,8 @@ plan, and is now covered by a signoff row, a printed figure or a pending item. A
 reading of the plan added the cases R2-1 and R2-2 at the end of the table. The first cut was
 then read and run at its worst operating points (R3 below), the power-up change was reviewed
 before it was built (SS), and the block that was built was reviewed again as built (CL).
-Figures without a named run come from the signoff run recorded in the README's results.
+Figures without a named run come from the signoff run recorded in the README's results. A
+last case, read from the datasheet's loop plot, is at the end (DS).
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +320,31 @@ capacitance at A, and cutting it from 31 to 28 kohm gave 48.3 degrees there, whi
 voltage loop at ss_cold went from 54.6 to 49.7 degrees. A 3.5 pF feed-forward capacitor on the
 divider instead made that margin worse (42.5 degrees). The crossings were then run again on
 the final circuit and are recorded in the crossings record of runs/.
+
+Found with the datasheet
+------------------------
+
+The datasheet's loop plot shows the voltage loop at its worst point over the whole band, and
+one case was read from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS-1
+     - ss_cold, 80 mA, 60 mA load: the voltage loop's phase dips 6 degrees under -180 near
+       71 kHz, where its gain is still about 31 dB (about 10 degrees at 1.0 V). The loop is
+       conditionally stable, and a loss of 31 dB of gain at that frequency would make it ring
+       (simulation, loop bench at ss_cold in the datasheet's run).
+     - minor
+     - None. The dip comes from the two lag-lead stages, at A (pole near 11 kHz, zero near
+       145 kHz at tt) and at H (zero near 140 kHz), and no change was tried. Large-signal
+       cases that cut A1's gain (power-up from zero, a 5 us outage, 5 to 60 mA steps) settle
+       at every corner.
+     - phase margin at the crossover (rows stability_voltage and stability_shunt); chain,
+       powerup and step benches at ss_cold; the loop plot in the datasheet.

@@ -104,6 +104,57 @@ signoff/core.toml judges the core alone at the three corners: DRC (KLayout and M
 through 10 kohm, VIN fed by a current, the equaliser closed and ISNS loaded by the comparison
 diode, at 80, 100 and 120 mA and both output voltages.
 
+## Model
+
+model/tolmir.py is the model of errors and noise. Every current at the pin is the pass
+array's, the sense unit's, R3's or the overhead's, and the sense current is the Iref copy plus
+the comparison error, so
+
+    I = I_pass + I_sense + I_R3 + I_q,   I_pass = k I_sense,   I_sense = m I_R3 + dI
+    I_R3 = (VIN - VOFS - V_os) / R3
+    VIN  = VOFS + V_os + R3 (I - I_q - (k + 1) dI) / ((k + 1) m + 1)
+
+with k the core's copy ratio, m the Iref copy's gain, V_os the FVF's offset (X - VOFS), dI the
+comparison error at the shunt current of the point, and I_q the overhead from VIN other than the
+sense unit and R3. The output is VOUT = (VREF + e) / beta, where e is A1's input error at the G
+that the core needs for the current (offset and finite gain, from A1's transfer at that VIN)
+and beta the divider's ratio. The noise at 10 kHz is A1's input noise, the reference's 10 kohm
+and the divider's Thevenin resistance, carried to VOUT by 1/beta. Two macros share the chain
+where their VIN meet. At power-up G is held at AGND, so VIN is where the pass array, fitted in
+the EKV form over VSG and VSD, carries the chain current into VOUT in triode; the shunt turns on
+through A3 once A1 has lifted G, or through the clamp once FB passes its onset, at the speeds
+of their block benches.
+
+The model bench (benches/model.py, bench model in signoff/tolmir.toml) simulates the blocks
+through signoff's header and netlist at each corner, so the core is its extraction, and feeds
+each block bench what the earlier ones measured. The decks are in benches/model/.
+
+| Parameter | Block bench | tt |
+|---|---|---|
+| k at 80, 100, 120 mA, both outputs | core, G trimmed to the law's VIN, comparison diode on ISNS | 999.99 to 1000.03 |
+| R3, V_os, m against VIN | tolmir_r3 with its sink devices' current | 4000.3 ohm, -0.56 mV, 1.0003 |
+| dI against the shunt current | tolmir_shunt and the clamp, sense current swept | -0.27 uA at 70 mA |
+| I_q | bias outputs into diodes, each block's VIN current | 307 uA |
+| A1's transfer and input noise | tolmir_ea at the VIN of each current | 1.26 mV at 100 mA, 17.3 nV/rtHz |
+| beta, divider resistance | tolmir_div, both settings | 0.5 and 0.6 |
+| pass array I(VSG, VSD) | core with G at AGND, DC sweep | EKV fit, 4.2 % rms |
+| A1's delay, clamp onset, shunt turn-on | tolmir_ea transient, clamp sweep, shunt transients | 1.83 us, 23.6 mV, 0.05 to 0.84 us |
+
+The tt column is from a hand run of the model bench (`signoff sim signoff/tolmir.toml model
+--corner tt`) on 2026-12-22. The bench then runs the whole macro at 80, 100 and 120 mA (1.2 V,
+30 mA load) and prints vin_err_mv, the model's VIN less the transistors', for the locked row
+model_agreement, and k_core for the project row model_k (990 to 1010). It prints the model's and
+the macro's output error, input resistance and noise beside them.
+
+`make records` runs the long records on the model (runs/records.md): the parameters at each
+corner, their spread over 30 fixed-seed samples of the model bench at tt, a thousand mismatch
+draws of two macros sharing 200 mA against the share bench's own 30 samples, and power-up over
+80 to 120 mA, 0 to 60 mA of load, both outputs and the three corners, against the power-up cases
+of the CI record. `make ramp` runs a 0 to 200 mA ramp over 200 us into a 1.2 V macro with 50 mA
+and a 1.0 V macro with 10 mA on transistors with the extracted core at tt (runs/ramp.md).
+`make datasheet` runs the datasheet's benches and rewrites doc/datasheet.rst's tables and the
+plots in doc/plots/.
+
 ## Results
 
 The figures below are from the signoff run of the CI check on a clean clone on 2026-12-22,
@@ -187,8 +238,9 @@ at tt.
 
 Other targets: `make layout` draws the core and writes its merged extraction, `make plot` renders
 the layout picture, `make crossings` runs each block's shortest bench at the crossing corners and
-rewrites runs/crossings.md (about 25 minutes on 8 cores, outside CI), `make decks` rewrites the
-generated benches from benches/decks.py, and `make tables` rewrites the gm/ID tables.
+rewrites runs/crossings.md (about 25 minutes on 8 cores, outside CI), `make records`, `make
+ramp` and `make datasheet` run the long records and the datasheet (outside CI, see Model), and
+`make tables` rewrites the gm/ID tables.
 
 The project needs these tools, which come with the machine and are not installed by the project:
 
@@ -197,7 +249,7 @@ The project needs these tools, which come with the machine and are not installed
   list.
 - ngspice 45, Magic, netgen and KLayout, and the sky130A PDK under PDK_ROOT.
 
-Python packages are in requirements.txt (numpy, pytest, gdstk, klayout).
+Python packages are in requirements.txt (numpy, pytest, gdstk, klayout, matplotlib).
 
 ## Layout of the repository
 
@@ -205,9 +257,9 @@ Python packages are in requirements.txt (numpy, pytest, gdstk, klayout).
 |---|---|
 | cells/ | one block a file, hand-written SPICE, and tolmir.spice with the levels above |
 | layout/ | the core's gdstk script, Magic's merged extraction, the layout picture |
-| benches/ | ngspice decks, one for each bench of the configurations; decks.py writes the trimmed-operating-point decks, crossings.py runs the crossings |
-| model/ | measurement code (measure.py, loops.py), gm/ID sweep and tables, sizing lookups |
+| benches/ | ngspice decks, one for each bench of the configurations; model.py and the block decks in benches/model/ make the model bench; crossings.py, records.py and ramp_record.py run the long records |
+| model/ | the model of errors and noise (tolmir.py), measurement code (measure.py, loops.py), gm/ID sweep and tables, sizing lookups |
 | signoff/ | configurations (tolmir.toml for the macro, core.toml for the drawn core), the locked limits copy, pending list, crossing corners |
 | tests/ | pytest cases; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | runs/ | recorded runs, failures too |
-| doc/ | design review table, design failures, plots |
+| doc/ | datasheet and its generator (datasheet.py), design review table, design failures, plots |

@@ -8,6 +8,17 @@
 | core-DATE-verdict.txt | `signoff run signoff/core.toml` in the same CI run | the drawn core's checks and verdict |
 | core-DATE-values.csv | the same run, from build/signoff/core/spec/values.csv | the core's copy ratios by corner |
 | crossings.md | `make crossings` (benches/crossings.py), generated | each block's shortest bench at the crossing corners |
+| records.md | `make records` (benches/records.py), generated | share statistics over 1,000 mismatch draws of the model against the share bench's 30 samples, and the model's power-up sweeps against the CI record, with the commands |
+| records_share.csv | the same run, generated | the 1,000 draws of one macro's share |
+| records_powerup.csv | the same run, generated | 54 power-up cases on the model, with the transistor figures where the CI record has them |
+| records_history.csv | each run of `make records`, generated | date, passed or failed, and the outcome or the reason |
+| ramp.md | `make ramp` (benches/ramp_record.py), generated | 0 to 200 mA over 200 us into two macros on transistors with the extracted core at tt: peak share imbalance, where it occurs, and the share every 10 mA |
+| ramp.csv | the same run, generated | the share against chain current, one row every 0.5 us |
 | powerup_overshoot.csv | hand runs of benches/chain.sp and benches/powerup.sp at each corner | attempts at the power-up overshoot, with the change each made |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
+
+The first run of `make records` (2026-12-22, 05:30 UTC) failed before the history file
+existed: a `make layout` of another target removed the core's extraction while the model bench
+was running, and the sampled run found no netlist. The layout target now writes the GDS and
+the extraction beside their places and moves them in whole.
