@@ -15,7 +15,8 @@
 | bias, amplifier, sense and R3 current at 100 mA | at most 600 | 523.67 | uA | tt | 523.67 | 523.67 | met on the schematic |
 | bias current after a supply ramp from 0 V, share of its operating point | at least 90, at most 110 | 100 | % | tt | 100 | 100 | met on the schematic |
 | output noise at 10 kHz, 1.2 V | at most 150 | 65.701 | nV/rtHz | ff_hot | 45.361 | 65.701 | met on the schematic (stretch) |
-| model VIN against transistors at 80, 100 and 120 mA | at least -20, at most 20 |  | mV |  |  |  | not measured |
+| model VIN against transistors at 80, 100 and 120 mA | at least -20, at most 20 | 0.38501 | mV | ff_hot | -0.20152 | 0.38501 | met on the schematic |
+| copy ratio k of the drawn core in the model's block bench, 80 to 120 mA, both outputs | at least 990, at most 1010 | 1000.1 |  | ss_cold | 999.9 | 1000.1 | met on the schematic |
 | VIN peak during power-up from zero chain current | at most 1.95 | 1.8591 | V | ff_hot | 1.652 | 1.8591 | met on the schematic |
 | VOUT overshoot over its setting during power-up | at most 10 | 8.056 | % | ff_hot | 4.4622 | 8.056 | met on the schematic |
 | VIN peak, power-up at 120 mA without load and at 80 mA with 60 mA, and a 5 us chain outage | at most 1.95 | 1.8494 | V | ff_hot | 1.5554 | 1.8494 | met on the schematic |
