@@ -523,13 +523,18 @@ def setting_of(name):
     return f"1.{match[1]}"
 
 
-def plot_step(run):
-    path = run.need("step_wave.txt")
+def read_wave(path):
+    """A transient's vectors and its time scale."""
     try:
         data = measure.read_wrdata(path)
     except ValueError as error:
         raise DatasheetError(str(error)) from None
-    time_s = data[next(iter(data))].real
+    return data, data[next(iter(data))].real
+
+
+def plot_step(run):
+    path = run.need("step_wave.txt")
+    data, time_s = read_wave(path)
     if time_s[-1] < STEP_DOWN_S + 10e-6:
         raise DatasheetError(f"{shown(path)}: ends at {1e6 * time_s[-1]:.1f} us")
     fig, ax = figure()
@@ -554,11 +559,7 @@ def plot_step(run):
 
 def plot_powerup(run):
     path = run.need("powerup_wave.txt")
-    try:
-        data = measure.read_wrdata(path)
-    except ValueError as error:
-        raise DatasheetError(str(error)) from None
-    time_s = data[next(iter(data))].real
+    data, time_s = read_wave(path)
     fig, ax = figure()
     peaks = {}
     styles = {"vin": "-", "vout": "--"}

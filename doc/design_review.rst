@@ -80,7 +80,8 @@ last case, read from the datasheet's loop plot, is at the end (DS).
        2.1 %.
      - minor
      - Units of 2 x 20/1 (40 um2), L as the lever.
-     - sharing_mismatch (30 samples), 1.21 % at tt.
+     - sharing_mismatch (30 samples), 1.37 % at tt in the CI run of 2026-12-22; the model's
+       1,000 mismatch draws read 1.10 % (make records, runs/records.md).
    * - DR10
      - The equaliser loop could not be probed in the extracted core.
      - minor

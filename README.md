@@ -157,14 +157,16 @@ plots in doc/plots/.
 
 ## Results
 
-The figures below are from the signoff run of the CI check on a clean clone on 2026-12-22,
-recorded in runs/signoff-2026-12-22-table.md (values in runs/signoff-2026-12-22-values.csv) and
-runs/core-2026-12-22-verdict.txt. Corners are tt (25 C), ss_cold (-40 C, res and cap low) and
+The figures below are from the signoff run of the CI check on a clean clone on 2026-12-22
+(06:00 UTC), recorded in runs/signoff-2026-12-22-table.md (values in
+runs/signoff-2026-12-22-values.csv) and runs/core-2026-12-22-verdict.txt. Both configurations
+passed whole (SIGNOFF PASS), with the three planted faults caught. Corners are tt (25 C), ss_cold (-40 C, res and cap low) and
 ff_hot (105 C, res and cap high). Every bench of the macro simulates the drawn core from its
 merged extraction (capacitance only) and the six other blocks from their schematics, with
 junction areas. signoff's table calls these figures "on the schematic", because those six
 blocks are not drawn; the netlists of the same run show the core's extraction in every bench.
-The copy ratio is from the core alone, extracted. No figure comes from the model yet.
+The copy ratio is from the core alone, extracted. The model's rows compare the model, with
+its parameters from block benches at the same corner, against the whole macro on transistors.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -183,7 +185,7 @@ The copy ratio is from the core alone, extracted. No figure comes from the model
 | overhead at 100 mA | at most 600 uA | 524 uA | tt | met |
 | bias start-up | 90 to 110 % | 100 % | every corner | met |
 | output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 65.7 nV/rtHz | ff_hot | stretch, met |
-| model against transistors | within 20 mV | | | pending, model not built |
+| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.39 mV | ff_hot | met |
 | VIN peak at power-up (project) | at most 1.95 V | 1.859 V | ff_hot | met |
 | VOUT overshoot at power-up (project) | at most 10 % | 8.06 % | ff_hot | met |
 | power-up at 120 mA and 80 mA, 5 us outage, VIN peak (project) | at most 1.95 V | 1.849 V | ff_hot | met |
@@ -194,11 +196,15 @@ The copy ratio is from the core alone, extracted. No figure comes from the model
 | two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.52 mV, 0.001 mV | ss_cold / ff_hot | met |
 | saturation margin of the tightest devices (project) | at least 50 mV | 52.9 mV | ss_cold | met |
 | core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.83 | ff_hot | met |
+| model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.90 / 1000.11 | ff_hot / ss_cold | met |
 
 The core's own configuration passes whole in the same run (SIGNOFF PASS): DRC in KLayout and
 Magic, LVS, extraction, the copy ratio (999.83 to 1000.1 over the three corners) and both
 planted faults, an equaliser with its inputs swapped in the schematic and the layout alike
 (caught by the copy ratio) and the sense drain joined to the array's drain (caught by LVS).
+The macro's configuration holds the third fault, the sense unit drawn with L = 0.9 um in the
+schematic and the layout alike, which LVS cannot see. The model bench's k falls to 867 to 891
+and the project row model_k catches it at every corner.
 The core's area is 83,363 um2 (tolmir_core.area_um2).
 
 Inner figures printed by the benches in the same run: G at each chain plateau spans 0.16 V
@@ -217,14 +223,43 @@ every row (runs/crossings.md). The closest are the loop with VIN held at ff and 
 found that loop at 44.7 degrees, which a lower lead resistor in A1 mended (Design failures,
 Parallel-mode margin at ff and -40 C).
 
-CI on a clean clone took 698 s of wall time on 8 cores: `make layout` about 80 s, pytest 3 s,
-the core's configuration about 4 minutes and the macro's about 6 minutes. The benches simulate
-15 core devices in place of the 2,435 that Magic extracts flat. The longest single run was the
-step bench at ss_cold, 203 s. Each CI log prints its own wall time on its last line.
+The model agrees with the transistors within 0.39 mV on VIN at every corner (row
+model_agreement above). Its long records, from `make records` on 2026-12-22 (runs/records.md),
+give a share sigma of 1.10 % over 1,000 mismatch draws of two macros at tt, against 1.37 % from
+the share bench's own 30 samples, so the model reads the spread about a fifth low. It draws
+each parameter independently with the sigma that 30 samples of the model bench showed, so both
+figures rest on 30 samples, whose sigma is uncertain by about 13 % each, and it leaves out the
+overhead's spread. Power-up on the
+model over 54 cases gives at most 5.67 % of overshoot and 1.840 V at VIN, and reads the
+overshoot 0.3 to 3.3 points under the transistors of the same cases, most at ff_hot, so the
+transistor figures stand for the margin. `make ramp` (runs/ramp.md, transistors with the
+extracted core at tt) keeps the two macros within 0.29 % of an even share from 160 to 200 mA.
+Its largest imbalance, 92 %, lies below the operating range at 77 mA, where the 1.0 V macro
+has reached its setting while VIN is still under VOFS and the 1.2 V macro takes the rest.
 
-What is not built yet stands in signoff/pending, which every run prints: the model and its
-agreement row, the planted fault that moves a figure of the model, `make ramp`, `make records`
-and the datasheet.
+CI on a clean clone took 939 s of wall time on 8 cores, while `make records` ran on the same
+machine: `make layout` about 80 s, pytest 9 s, the core's configuration about 5 minutes (its two
+faults 169 s) and the macro's about 10 minutes (the rows 388 s, the sense-length fault 187 s).
+The benches simulate 15 core devices in place of the 2,435 that Magic extracts flat. The longest
+single run was the step bench at ss_cold, about 217 s from its run folder's file times. Each CI
+log prints its own wall time on its last line.
+
+signoff/pending is empty. Every row of the specification, and every project row, is met at
+every corner in the run above, and the model, its records, the ramp and the datasheet are built.
+
+## Design review
+
+doc/design_review.rst keeps every finding of the reviews with its failing case, severity, fix
+and the row, run or test that covers it.
+
+| Findings | Read from | Covered by |
+|---|---|---|
+| DR1 to DR10, R2-1, R2-2 | the plan, before any design | locked and project rows at every corner, the CI wall time below, the model's share record (DR9) |
+| R3-1 to R3-10 | the first cut at its worst operating points | power-up and saturation-margin rows, pytest cases of the phase margin, the layout script's strap and current-density checks |
+| SS-1 to SS-7 | a soft-start and a clamp, before either was built | the powerup bench's rows (SS-3, SS-4); the cases of the soft-start went with it |
+| CL-1, CL-2 | the clamp as built | project row clamp_onset; the hold's enable trip printed by the clamp bench |
+| crossings | `make crossings` | runs/crossings.md, 48 runs met |
+| DS-1 | the datasheet's loop plot | the phase-margin rows and the large-signal benches; no change was made |
 
 ## Using it
 
