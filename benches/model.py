@@ -2,7 +2,6 @@
 """Model bench: the block benches of benches/model/ at one corner, the model's parameters from them, and the model against the whole macro."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,13 +14,12 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import tolmir  # noqa: E402
-from model.measure import read_wrdata  # noqa: E402
+from model.measure import read_figures, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 CURRENTS = (0.08, 0.1, 0.12)
 LOAD = 0.03
 IREF = 100e-6
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class BenchError(Exception):
@@ -60,15 +58,10 @@ def simulate(folder, name, params=None, tag=""):
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"{path.name}: {detail}")
 
-    values = {}
-    for row in text.splitlines():
-        match = FIGURE.match(row.strip())
-        if match:
-            try:
-                values.setdefault(match[1], []).append(float(match[2]))
-            except ValueError:
-                raise BenchError(f"{path.name}: unparsed figure line '{row.strip()}'") from None
-    return values
+    try:
+        return read_figures(text)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
 
 
 def need(values, name, count, deck):
@@ -134,11 +127,9 @@ def build(folder):
     turn_on = need(shunt, "shunt_on_us", 10, "shunt")
     clamp_on = need(shunt, "clamp_on_us", 5, "shunt")
     grid = [float(value) for value in np.linspace(0.005, 0.15, 30)]
-    cmp_error, cmp_supply = {}, 0.0
+    cmp_error, cmp_supply = {}, {}
     for setting in tolmir.SETTINGS:
-        cmp_error[setting], supply = comparison_error(folder / f"shunt_{setting}.txt", grid)
-        if setting == "1.2":
-            cmp_supply = supply
+        cmp_error[setting], cmp_supply[setting] = comparison_error(folder / f"shunt_{setting}.txt", grid)
 
     # A1 at the VIN and G of each current, 1.2 V
     a1_g, a1_fb, a1_supply = [], [], []
@@ -162,7 +153,7 @@ def build(folder):
     r_upper = dict(zip(tolmir.SETTINGS, need(divider, "r_upper_ohm", 2, "div")))
     r_lower = dict(zip(tolmir.SETTINGS, need(divider, "r_lower_ohm", 2, "div")))
 
-    iq = bias_supply + a1_supply[1] + a2[1] * 1e-6 + cmp_supply + fvf_supply[2] * 1e-6
+    iq = bias_supply + a1_supply[1] + a2[1] * 1e-6 + cmp_supply["1.2"] + fvf_supply[2] * 1e-6
     p = tolmir.Parameters(
         corner=corner, temp_c=temp, vofs=vofs, vref=vref, iq=iq,
         core_current=list(CURRENTS),

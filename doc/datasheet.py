@@ -109,15 +109,10 @@ class Run:
     def figures(self):
         """Every `name = number` line of the run's log, in order; a command bench logs to command.log."""
         log = "run.log" if (self.folder / "run.log").is_file() else "command.log"
-        values = {}
-        for line in self.need(log).read_text(errors="replace").splitlines():
-            match = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if match:
-                try:
-                    values.setdefault(match[1], []).append(float(match[2]))
-                except ValueError:
-                    raise DatasheetError(f"{self.name}: unparsed figure line '{line.strip()}'") from None
-        return values
+        try:
+            return measure.read_figures(self.need(log).read_text(errors="replace"))
+        except ValueError as error:
+            raise DatasheetError(f"{self.name}: {error}") from None
 
     def figure(self, name, count=None):
         values = self.figures().get(name, [])
@@ -449,33 +444,26 @@ def plot_share(run):
 
 
 def loop_points(folder):
-    """Voltage-loop points under current feed, from the point list if the bench writes one, else the files."""
-    if (folder / "points.txt").is_file() and hasattr(loops, "read_points"):
-        return [point.name for point in loops.read_points(folder) if point.feed == "c"]
-    names = sorted(path.name[len("fb_"):-len("_v.txt")] for path in folder.glob("fb_c*_v.txt"))
-    if not names:
-        raise DatasheetError(f"{shown(folder)}: no voltage-loop runs (fb_c*_v.txt)")
-    return names
+    """Voltage-loop points under current feed, from the point list that the loop bench writes."""
+    return [point for point in loops.read_points(folder) if point.feed == "c"]
 
 
-def describe_point(name):
-    match = re.fullmatch(r"c(\d+)_(\d+)_(\d)v(\d)", name)
-    if not match:
-        return name
-    return f"{match[1]} mA, {match[2]} mA load, {match[3]}.{match[4]} V"
+def describe_point(point):
+    return f"{point.chain_ma:g} mA, {point.load_ma:g} mA load, {point.vout_set:.1f} V"
 
 
 def plot_loop(run):
     folder = run.folder
     results = []
     try:
-        for name in loop_points(folder):
-            freq, gain = measure.loop_gain_files(folder / f"fb_{name}_v.txt", folder / f"fb_{name}_i.txt")
+        for point in loop_points(folder):
+            freq, gain = measure.loop_gain_files(folder / f"fb_{point.name}_v.txt",
+                                                 folder / f"fb_{point.name}_i.txt")
             margin, crossover = measure.phase_margin(freq, gain)
-            results.append((margin, crossover, name, freq, gain))
+            results.append((margin, crossover, point, freq, gain))
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{run.name}: {error}") from None
-    margin, crossover, name, freq, gain = min(results, key=lambda item: item[0])
+    margin, crossover, point, freq, gain = min(results, key=lambda item: item[0])
 
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -492,7 +480,7 @@ def plot_loop(run):
     top.semilogx(freq, magnitude, color="black")
     top.axhline(0, color="grey", linewidth=0.8)
     top.set_ylabel("|T| (dB)")
-    top.text(0.02, 0.08, f"{run.corner}, {describe_point(name)}", transform=top.transAxes, va="bottom")
+    top.text(0.02, 0.08, f"{run.corner}, {describe_point(point)}", transform=top.transAxes, va="bottom")
     top.text(crossover * 1.2, 10, f"crossover {crossover / 1e3:.0f} kHz", color="#d62728", va="bottom")
     bottom.semilogx(freq, phase, color="black")
     bottom.axhline(reference, color="#d62728", linestyle="--", linewidth=0.8)
@@ -506,7 +494,7 @@ def plot_loop(run):
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_xlim(freq[0], freq[-1])
     save(fig, "loop_gain.png")
-    return margin, crossover, name, len(results), dip
+    return margin, crossover, point, len(results), dip
 
 
 def wave_columns(data, path, pattern, count):

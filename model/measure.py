@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 # The arrays here are tiny, so keep BLAS to one thread. Each post script would
@@ -66,6 +67,22 @@ def read_wrdata(path, names=()):
     if missing:
         raise ValueError(f"{path}: vectors {missing} not found, file has {list(data)}")
     return data
+
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(text):
+    """Every `name = number` line of a log, as lists of values in the order printed."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                values.setdefault(match[1], []).append(float(match[2]))
+            except ValueError:
+                raise ValueError(f"unparsed figure line '{line.strip()}'") from None
+    return values
 
 
 def _is_number(text):

@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 
 import numpy as np
 
@@ -84,8 +84,6 @@ class Parameters:
     shunt_levels: list
     shunt_times: dict
     clamp_times: list
-
-    notes: list = field(default_factory=list)
 
     def beta(self, setting):
         return self.r_lower[setting] / (self.r_upper[setting] + self.r_lower[setting])
@@ -253,6 +251,7 @@ def powerup(p, chain, load, setting="1.2", step=20e-9, stop=200e-6):
             else:
                 low = vin
         vin = (low + high) / 2
+        vin_peak = max(vin_peak, vin)
         through = max(feed - vin / CHAIN_SOURCE_OHM - p.iq, 0.0)
         excess = through - sink - vout / divider_ohm
 
@@ -267,12 +266,9 @@ def powerup(p, chain, load, setting="1.2", step=20e-9, stop=200e-6):
             shunt = float(np.interp(t - lifted, through_a3, levels))
         if clamped is not None:
             shunt = max(shunt, float(np.interp(t - clamped, through_clamp, levels)))
-        if shunt > 0:
-            if shunt >= excess:
-                settled = t
-                vin_peak = max(vin_peak, vin)
-                break
-        vin_peak = max(vin_peak, vin)
+        if shunt > 0 and shunt >= excess:
+            settled = t
+            break
         vout = max(vout + (excess - shunt) * step / OUTPUT_FARAD, 0.0)
         vout_peak = max(vout_peak, vout)
         t += step
@@ -296,13 +292,10 @@ def fit_pass(vsg, vsd, current, temp_c, floor=2e-3, ceiling=0.3):
     if keep.sum() < 20:
         raise ValueError(f"pass table has {keep.sum()} usable points")
     vsg, vsd, current = vsg[keep], vsd[keep], current[keep]
-    thermal = BOLTZMANN * (temp_c + 273.15) / ELECTRON
     best = None
     for vt in np.arange(0.40, 1.40, 0.005):
         for slope in np.arange(1.0, 2.5, 0.02):
-            scale = 2 * slope * thermal
-            shape = (np.logaddexp(0.0, (vsg - vt) / scale) ** 2
-                     - np.logaddexp(0.0, (vsg - vt - slope * vsd) / scale) ** 2)
+            shape = PassFit(specific=1.0, vt=vt, slope=slope, lam=0.0, temp_c=temp_c).current(vsg, vsd)
             columns = np.stack([shape, shape * vsd], axis=1) / current[:, None]
             solution, *_ = np.linalg.lstsq(columns, np.ones(len(current)), rcond=None)
             score = float(np.sqrt(np.mean((columns @ solution - 1) ** 2)))

@@ -454,3 +454,15 @@ def test_phase_margin_modulo_one_turn():
     pm, fc = measure.phase_margin(freq, gain)
     assert fc == pytest.approx(10 ** 3.5, rel=1e-9)
     assert pm == pytest.approx(180 + 220 - 360, abs=1e-9)
+
+
+def test_read_figures_in_order_and_skips_other_lines():
+    text = ("k_core = 999.5\nfb_target           =  6.01e-01\nnote: k_core = 1\n"
+            "  k_core = 1000.25  \nvin_v = -1.5e-3\n")
+    figures = measure.read_figures(text)
+    assert figures == {"k_core": [999.5, 1000.25], "vin_v": [-1.5e-3]}
+
+
+def test_read_figures_garbled_value_fails():
+    with pytest.raises(ValueError, match="unparsed figure line 'vin_v = 1.6x'"):
+        measure.read_figures("k_core = 1000\nvin_v = 1.6x\n")
