@@ -18,6 +18,8 @@ from model.measure import read_figures, read_wrdata  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 CURRENTS = (0.08, 0.1, 0.12)
+# above the law's range, where the overvoltage clamp takes over
+CLAMPED = (0.16, 0.2, 0.24)
 LOAD = 0.03
 IREF = 100e-6
 
@@ -191,8 +193,9 @@ def build(folder):
 def compare(folder, p):
     """The whole macro on transistors against the model, 1.2 V with 30 mA."""
     macro = simulate(folder, "macro")
-    vin = need(macro, "macro_vin_v", 3, "macro")
-    error = need(macro, "macro_vout_err_mv", 3, "macro")
+    vin_all = need(macro, "macro_vin_v", len(CURRENTS + CLAMPED), "macro")
+    vin, vin_clamped = vin_all[:len(CURRENTS)], vin_all[len(CURRENTS):]
+    error = need(macro, "macro_vout_err_mv", len(CURRENTS + CLAMPED), "macro")[:len(CURRENTS)]
     noise = need(macro, "macro_vn_nv", 1, "macro")[0]
     printed = []
     for current, measured, measured_error in zip(CURRENTS, vin, error):
@@ -206,10 +209,14 @@ def compare(folder, p):
                 ("model_vn_nv", 1e9 * tolmir.output_noise(p, "1.2")),
                 ("macro_vn_nv", noise)]
 
-    # the model's curve beside the three transistor points, for the datasheet
+    for current, measured in zip(CLAMPED, vin_clamped):
+        printed += [("clamped_vin_err_mv", 1000 * (tolmir.input_voltage(p, current, LOAD, "1.2") - measured)),
+                    ("macro_clamped_vin_v", measured)]
+
+    # the model's curve beside the transistor points, for the datasheet
     rows = ["current_ma,vin_model_v,vin_transistor_v"]
-    measured = {round(1000 * current): value for current, value in zip(CURRENTS, vin)}
-    for current_ma in range(60, 141, 5):
+    measured = {round(1000 * current): value for current, value in zip(CURRENTS + CLAMPED, vin_all)}
+    for current_ma in range(60, 241, 5):
         model_vin = tolmir.input_voltage(p, current_ma / 1000, LOAD, "1.2")
         transistor = f"{measured[current_ma]:.6f}" if current_ma in measured else ""
         rows.append(f"{current_ma},{model_vin:.6f},{transistor}")

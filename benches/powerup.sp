@@ -77,6 +77,8 @@ foreach n 1 2
     meas tran vin_top max v(vin_$case$n) from=0 to=80u
     meas tran vout_top max v(vout_$case$n) from=0 to=80u
     meas tran vout_end avg v(vout_$case$n) from=75u to=80u
+    meas tran vout_late_max max v(vout_$case$n) from=70u to=80u
+    meas tran vout_late_min min v(vout_$case$n) from=70u to=80u
     let over = 100 * (vout_top - vset) / vset
     if over < 0
       let over = 0
@@ -85,6 +87,8 @@ foreach n 1 2
     echo "vin_peak_v = $&vin_top"
     echo "vout_overshoot_pct = $&over"
     echo "vout_end_mv = $&err"
+    let ripple = 1000 * (vout_late_max - vout_late_min)
+    echo "vout_ripple_mv = $&ripple"
   end
 end
 

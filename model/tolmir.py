@@ -85,6 +85,16 @@ class Parameters:
     shunt_times: dict
     clamp_times: list
 
+    # monitor: shunt current over the sense finger's, which is drawn from VIN
+    sense_ratio: float
+
+    # under-shunt protection: the shunt current that it holds in overload
+    usp_knee: float
+
+    # overvoltage clamp: its current against VIN
+    ovp_vin: list
+    ovp_current: list
+
     def beta(self, setting):
         return self.r_lower[setting] / (self.r_upper[setting] + self.r_lower[setting])
 
@@ -113,35 +123,99 @@ def line(x, xs, ys):
 
 # input law
 
-def input_voltage(p, current, load=0.03, setting="1.2"):
-    """VIN at a pin current, from Ipass = k.Isense, Isense = m.IR3 + dI and IR3 = (VIN - VOFS - Vos)/R3.
+@dataclass
+class Point:
+    vin: float
+    i_pass: float
+    shunt: float
 
-    Every current at the pin is the pass array's, the sense unit's, R3's or
-    the overhead's, so IR3 = (I - Iq - (k + 1) dI) / ((k + 1) m + 1). R3, Vos
-    and m move with VIN and dI with the shunt current, hence the iteration.
+
+def regulator_point(p, current, load=0.03, setting="1.2", vout=None):
+    """The regulator alone at a pin current, from Ipass = k.Isense, Isense = m.IR3 + dI and IR3 = (VIN - VOFS - Vos)/R3.
+
+    Every current at the pin is the pass array's, the sense unit's, R3's, the
+    overhead's or the monitor's sense finger's, so IR3 = (I - Iq - Imon - (k + 1) dI)
+    / ((k + 1) m + 1). R3, Vos and m move with VIN, dI and Imon with the shunt
+    current, hence the iteration.
     """
     k = line(current, p.core_current, p.k_core[setting])
-    vout = float(setting)
+    vout = float(setting) if vout is None else vout
     divider = vout / (p.r_upper[setting] + p.r_lower[setting])
     vin = p.vofs + 4.0 * current
-    error = 0.0
+    error, monitor = 0.0, 0.0
     for _ in range(50):
         r3 = line(vin, p.r3_vin, p.r3_ohm)
         vos = line(vin, p.r3_vin, p.vos_fvf)
         m = line(vin, p.r3_vin, p.copy_gain)
-        i_r3 = (current - p.iq - (k + 1) * error) / ((k + 1) * m + 1)
+        i_r3 = (current - p.iq - monitor - (k + 1) * error) / ((k + 1) * m + 1)
         i_pass = k * (m * i_r3 + error)
-        error = line(i_pass - load - divider, p.cmp_shunt[setting], p.cmp_error[setting])
+        shunt = i_pass - load - divider
+        error = line(shunt, p.cmp_shunt[setting], p.cmp_error[setting])
+        monitor = max(shunt, 0.0) / p.sense_ratio
         updated = p.vofs + vos + r3 * i_r3
         if abs(updated - vin) < 1e-9:
-            return updated
+            return Point(updated, i_pass, shunt)
         vin = updated
     raise ArithmeticError(f"{p.corner}: VIN did not settle at {1000 * current:.1f} mA")
+
+
+def clamp_current(p, vin):
+    """The overvoltage clamp's current, from its table, none under the table's first point."""
+    if vin <= p.ovp_vin[0]:
+        return 0.0
+    return max(line(vin, p.ovp_vin, p.ovp_current), 0.0)
+
+
+def input_voltage(p, current, load=0.03, setting="1.2"):
+    """VIN at a pin current: the law, or where the law and the clamp together take the current.
+
+    Under 100 nA the clamp moves VIN by less than a microvolt and the law
+    alone stands. Above it the pin current splits so that the regulator and
+    the clamp sit at one VIN, found by bisection on the clamp's share.
+    """
+    vin = regulator_point(p, current, load, setting).vin
+    if clamp_current(p, vin) < 1e-7:
+        return vin
+    low, high = 0.0, current
+    for _ in range(60):
+        taken = (low + high) / 2
+        vin = regulator_point(p, current - taken, load, setting).vin
+        if clamp_current(p, vin) > taken:
+            low = taken
+        else:
+            high = taken
+    return vin
 
 
 def input_resistance(p, current, load=0.03, setting="1.2", step=1e-3):
     return (input_voltage(p, current + step, load, setting)
             - input_voltage(p, current - step, load, setting)) / (2 * step)
+
+
+# under-shunt region
+
+def overload(p, current, load_ohm, setting="1.2"):
+    """VOUT, VIN and the shunt current with a resistive load that may take more than the chain leaves.
+
+    In range the shunt takes what the load leaves. Where that would fall
+    under the knee, the protection lowers VOUT until the load and the divider
+    take the pass current less the knee, VOUT = (Ipass - knee) / (1/RL + 1/Rdiv),
+    and VIN stays on the law because the shunt still conducts.
+    """
+    divider_ohm = p.r_upper[setting] + p.r_lower[setting]
+    vout = output_voltage(p, current, float(setting) / load_ohm, setting)
+    point = regulator_point(p, current, vout / load_ohm, setting)
+    if point.shunt >= p.usp_knee:
+        return {"vout": vout, "vin": point.vin, "shunt": point.shunt, "protected": False}
+    for _ in range(50):
+        updated = (point.i_pass - p.usp_knee) / (1 / load_ohm + 1 / divider_ohm)
+        point = regulator_point(p, current, updated / load_ohm, setting, updated)
+        if abs(updated - vout) < 1e-9:
+            break
+        vout = updated
+    else:
+        raise ArithmeticError(f"{p.corner}: overload did not settle at {1000 * current:.1f} mA")
+    return {"vout": vout, "vin": point.vin, "shunt": point.shunt, "protected": True}
 
 
 # output error and noise

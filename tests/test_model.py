@@ -35,6 +35,7 @@ def ideal(**changes):
         shunt_times={"1.2": [0.3e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6],
                      "1.0": [0.3e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6]},
         clamp_times=[0.05e-6, 0.06e-6, 0.07e-6, 0.08e-6, 0.09e-6],
+        sense_ratio=1e12, usp_knee=0.006, ovp_vin=[1.92, 2.02], ovp_current=[0.0, 1.0],
     )
     values.update(changes)
     return tolmir.Parameters(**values)
@@ -64,6 +65,73 @@ def test_law_scales_with_k_and_r3():
     high_r3 = ideal(r3_ohm=[4400.0, 4400.0])
     assert tolmir.input_voltage(high_r3, 0.1) == pytest.approx(1.25 + 440 / 1002, abs=1e-7)
     assert tolmir.input_resistance(ideal(), 0.1) == pytest.approx(4000 / 1002, rel=1e-6)
+
+
+def test_monitor_sense_current_comes_off_the_law():
+    # 100 mA, no load, N = 100: shunt = 1000 (0.1 - shunt/100) / 1002 - 20 uA of divider
+    base = tolmir.regulator_point(ideal(), 0.1, load=0.0)
+    sensed = tolmir.regulator_point(ideal(sense_ratio=100.0), 0.1, load=0.0)
+    shunt = (100 / 1.002 - 2e-2) / (1 + 10 / 1002) / 1000
+    assert sensed.shunt == pytest.approx(shunt, rel=1e-6)
+    assert sensed.vin - base.vin == pytest.approx(-4000 * shunt / 100 / 1002, rel=1e-4)
+
+
+# overvoltage clamp
+
+def clamped_vin(current):
+    """Law 0.2505 S over VOFS beside a clamp of 10 S over 1.92 V, solved by hand."""
+    law = 1002 / 4000
+    return (current + law * 1.25 + 10 * 1.92) / (law + 10)
+
+
+def test_clamp_leaves_the_law_in_range():
+    p = ideal()
+    assert tolmir.clamp_current(p, 1.90) == 0.0
+    assert tolmir.input_voltage(p, 0.1) == pytest.approx(1.25 + 400 / 1002, abs=1e-7)
+    # 0.65 A would put the law at 1.27 V over VOFS; 240 mA puts it at 2.21 V
+    assert tolmir.regulator_point(p, 0.24).vin == pytest.approx(1.25 + 960 / 1002, abs=1e-7)
+
+
+@pytest.mark.parametrize("current", [0.2, 0.24])
+def test_clamp_takes_the_excess(current):
+    vin = tolmir.input_voltage(ideal(), current)
+    assert vin == pytest.approx(clamped_vin(current), abs=1e-6)
+    assert 1.92 < vin < 1.93
+    law = (vin - 1.25) * 1002 / 4000
+    assert law + tolmir.clamp_current(ideal(), vin) == pytest.approx(current, abs=1e-6)
+
+
+def test_clamp_steeper_holds_lower():
+    soft = tolmir.input_voltage(ideal(ovp_current=[0.0, 0.5]), 0.24)
+    hard = tolmir.input_voltage(ideal(ovp_current=[0.0, 2.0]), 0.24)
+    assert 1.92 < hard < soft
+
+
+# under-shunt region
+
+def test_overload_in_range_keeps_the_setting():
+    case = tolmir.overload(ideal(), 0.08, 1.2 / 0.05)
+    assert case["protected"] is False
+    assert case["vout"] == pytest.approx(1.2, abs=1e-9)
+    assert case["shunt"] == pytest.approx(0.08 * 1000 / 1002 - 0.05 - 1.2 / 60e3, abs=1e-7)
+
+
+@pytest.mark.parametrize("load_ohm", [12.0, 9.23])
+def test_overload_holds_the_knee(load_ohm):
+    # 80 mA: the pass array runs 80 x 1000/1002 mA, and the load and divider take it less 6 mA
+    case = tolmir.overload(ideal(), 0.08, load_ohm)
+    i_pass = 0.08 * 1000 / 1002
+    assert case["protected"] is True
+    assert case["shunt"] == pytest.approx(0.006, abs=1e-8)
+    assert case["vout"] == pytest.approx((i_pass - 0.006) / (1 / load_ohm + 1 / 60e3), abs=1e-7)
+    assert case["vin"] == pytest.approx(1.25 + 320 / 1002, abs=1e-7)
+
+
+def test_overload_knee_orders_vout():
+    low = tolmir.overload(ideal(usp_knee=0.004), 0.08, 12.0)["vout"]
+    high = tolmir.overload(ideal(usp_knee=0.008), 0.08, 12.0)["vout"]
+    assert high < low
+    assert low - high == pytest.approx(0.004 / (1 / 12 + 1 / 60e3), abs=1e-7)
 
 
 # parallel macros

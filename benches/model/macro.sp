@@ -1,4 +1,4 @@
-* tolmir model bench: whole macro at 80, 100 and 120 mA, 1.2 V with 30 mA load
+* tolmir model bench: whole macro from 80 to 240 mA, 1.2 V with 30 mA load
 .include header.spice
 .include cells.spice
 .include ../../cells/tolmir.spice
@@ -21,10 +21,13 @@ resr esr 0 0.1
 .nodeset v(vin)=1.65 v(vout)=1.2 v(xdut.xopen.g)=0.35 v(xdut.xopen.h)=0.7
 
 .control
-foreach chain 0.08 0.1 0.12
+foreach chain 0.08 0.1 0.12 0.16 0.2 0.24
 
   * VIN by secant steps until the pin current meets the chain current
   let value = 1.25 + 4 * $chain
+  if $chain > 0.15
+    let value = 1.92
+  end
   set supply = $&value
   alter vsup dc = $supply
   op
@@ -33,7 +36,7 @@ foreach chain 0.08 0.1 0.12
   set supply_before = $supply
   let value = $supply - 4 * $miss
   set supply = $&value
-  repeat 5
+  repeat 8
     alter vsup dc = $supply
     op
     let miss_now = i(vin) - $chain
@@ -42,7 +45,8 @@ foreach chain 0.08 0.1 0.12
     if abs(miss_now - $miss) > 1e-9
       let slope = step / (miss_now - $miss)
     end
-    if slope < 1
+    * the overvoltage clamp makes the input a tenth of an ohm or less above the law's range
+    if slope < 0.01
       let slope = 4
     end
     set supply_before = $supply
