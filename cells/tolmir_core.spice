@@ -2,10 +2,10 @@
 .subckt tolmir_core VIN G VOUT ISNS AGND IB_EQ EQ_OUT EQ_GATE
 
 * pass array
-* 1000 units of 2 x 20/1, counted as one device so the kit scales its
-* mismatch draw as for the whole array. L = 1 sets W.L = 40 um2 a unit at
-* gm/ID 7, which keeps G at 0.16 V or more at ss_cold, 80 mA.
-xpass VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 m=1000
+* 1000 units of 2 x 20/1 as one device, with mult beside m because the kit
+* takes only mult into its mismatch terms. L = 1 sets W.L = 40 um2 a unit
+* at gm/ID 7, which keeps G at 0.16 V or more at ss_cold, 80 mA.
+xpass VOUT G VIN VIN sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 m=1000 mult=1000
 + ad=5.8 as=11.6 pd=41.16 ps=82.32
 
 * sense unit, same unit as the array, 1/1000 of its current

@@ -38,7 +38,7 @@ xsh_cc HZ VOUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
 * shunt device
 * 2000 um, gm/ID 9 at 70 mA, so that 120 mA needs under 1.1 V of gate at
 * ss_cold
-xshunt VOUT H PGND PGND sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 m=100
+xshunt VOUT H PGND PGND sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 m=100 mult=100
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
