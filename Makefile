@@ -36,12 +36,15 @@ signoff:
 # drawn core: GDS and strap report, then the extraction with merged parallel
 # devices that the benches simulate; both are moved into place whole, because
 # benches of other targets may be reading them
+# Every merged device gets mult equal to its M, because the kit scales its
+# mismatch by mult alone and the array's 2000 fingers would draw one finger's.
 layout:
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
 	rm -f build/layout/tolmir_core.partial.spice
 	cd build/layout && GDS=../gds/tolmir_core.gds OUT=tolmir_core.partial.spice $(MAGIC) -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/merged.tcl > merged.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_core.partial.spice
 	test -s build/layout/tolmir_core.partial.spice
 	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
 
