@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet clean
+.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet mult-check clean
 
 all: test
 
@@ -73,6 +73,14 @@ records: setup layout
 # the tables of doc/datasheet.rst
 datasheet: setup layout plot
 	$(PYTHON) doc/datasheet.py
+
+# spread of one pass unit multiplied 1 to 1000 times, with and without mult, against 1/sqrt(N);
+# outside CI, writes runs/mult.md and fails when a device is outside the band
+mult-check: setup
+	@mkdir -p build; \
+	  $(SIGNOFF) sim signoff/records/mult.toml mult --corner tt --schematic --samples 1000 -j 3 --out build/mult \
+	  > build/mult.log 2>&1; \
+	  $(PYTHON) benches/mult_record.py --status $$? --log build/mult.log
 
 # gm/ID tables from the kit's devices
 tables:

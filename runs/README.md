@@ -14,6 +14,7 @@
 | records_history.csv | each run of `make records`, generated | date, passed or failed, and the outcome or the reason |
 | ramp.md | `make ramp` (benches/ramp_record.py), generated | 0 to 200 mA over 200 us into two macros on transistors with the extracted core at tt: peak share imbalance, where it occurs, and the share every 10 mA |
 | ramp.csv | the same run, generated | the share against chain current, one row every 0.5 us |
+| mult.md | `make mult-check` (benches/mult_record.py), generated | the spread of one pass unit multiplied 1, 4, 100 and 1000 times with mult, and 1000 times without, over 1000 fixed-seed samples at tt, against 1/sqrt(N) |
 | powerup_overshoot.csv | hand runs of benches/chain.sp and benches/powerup.sp at each corner | attempts at the power-up overshoot, with the change each made |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
