@@ -226,3 +226,14 @@ clamp's FB at twice its nominal onset, that sample's clamp did not overcome A3 h
 the shunt never turned on, and the measure of its turn-on time failed. This is the case in
 which power-up waits for A1 to lift G. The bench now reads 1000 us for a level that the
 shunt does not reach within the run, and the model then turns the shunt on through A3.
+
+Multiplied devices drew one unit's mismatch
+-------------------------------------------
+The kit divides each mismatch term by sqrt(l w mult), takes mult nowhere else, and defaults
+it to 1. The pass array written as m=1000 and the shunt device as m=100 therefore drew the
+mismatch of one unit, and every merged device of the drawn core (M=2000 for the array, M=2
+for the sense unit, M=4 for the cascode) drew that of one finger. Every multiplied kit device
+in the cells now has mult equal to m, and ``make layout`` writes mult equal to M beside each
+merged device. ``make mult-check`` shows the spread of a multiplied pass unit falling as
+1/sqrt(N) up to N = 1000, and as one unit's with m alone. On the drawn core at tt the sharing
+sigma over 30 samples fell from 1.37 % to 1.15 %, and the static error's stayed at 2.23 mV.
