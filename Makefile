@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet clean
+.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet mult-check clean
 
 all: test
 
@@ -36,12 +36,15 @@ signoff:
 # drawn core: GDS and strap report, then the extraction with merged parallel
 # devices that the benches simulate; both are moved into place whole, because
 # benches of other targets may be reading them
+# Every merged device gets mult equal to its M, because the kit scales its
+# mismatch by mult alone and the array's 2000 fingers would draw one finger's.
 layout:
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
 	rm -f build/layout/tolmir_core.partial.spice
 	cd build/layout && GDS=../gds/tolmir_core.gds OUT=tolmir_core.partial.spice $(MAGIC) -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/merged.tcl > merged.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_core.partial.spice
 	test -s build/layout/tolmir_core.partial.spice
 	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
 
@@ -70,6 +73,14 @@ records: setup layout
 # the tables of doc/datasheet.rst
 datasheet: setup layout plot
 	$(PYTHON) doc/datasheet.py
+
+# spread of one pass unit multiplied 1 to 1000 times, with and without mult, against 1/sqrt(N);
+# outside CI, writes runs/mult.md and fails when a device is outside the band
+mult-check: setup
+	@mkdir -p build; \
+	  $(SIGNOFF) sim signoff/records/mult.toml mult --corner tt --schematic --samples 1000 -j 3 --out build/mult \
+	  > build/mult.log 2>&1; \
+	  $(PYTHON) benches/mult_record.py --status $$? --log build/mult.log
 
 # gm/ID tables from the kit's devices
 tables:
