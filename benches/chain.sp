@@ -16,8 +16,10 @@ rref2 ref vref2 10k
 rofs2 ofs vofs2 10k
 
 * 1.2 V with TAP open, 1.0 V with TAP tied to VOUT
-xdut1 vin1 vout1 tap1 vref1 vofs1 0 0 tolmir
-xdut2 vin2 vout2 vout2 vref2 vofs2 0 0 tolmir
+xdut1 vin1 vout1 tap1 vref1 vofs1 0 0 imon_1 tolmir
+rimon_1 imon_1 0 50k
+xdut2 vin2 vout2 vout2 vref2 vofs2 0 0 imon_2 tolmir
+rimon_2 imon_2 0 50k
 
 * 30 mA loads with 1 us edges, 1 uF with 100 mohm
 iload1 vout1 0 pwl(0 0 1u 30m)

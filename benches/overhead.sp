@@ -11,7 +11,8 @@ lchain sup vin 1e9
 rsrc vin 0 10k
 vin vin pin 0
 vpg pgnd 0 0
-xdut pin vout tap vref vofs 0 pgnd tolmir
+xdut pin vout tap vref vofs 0 pgnd imon tolmir
+rimon imon 0 50k
 cout vout esr 1u
 resr esr 0 0.1
 iload vout 0 30m

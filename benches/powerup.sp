@@ -33,12 +33,18 @@ rref_bo2 ref vref_bo2 10k
 rofs_bo2 ofs vofs_bo2 10k
 
 * 1.2 V with TAP open, 1.0 V with TAP tied to VOUT
-xhi1 vin_hi1 vout_hi1 tap_hi1 vref_hi1 vofs_hi1 0 0 tolmir
-xhi2 vin_hi2 vout_hi2 vout_hi2 vref_hi2 vofs_hi2 0 0 tolmir
-xlo1 vin_lo1 vout_lo1 tap_lo1 vref_lo1 vofs_lo1 0 0 tolmir
-xlo2 vin_lo2 vout_lo2 vout_lo2 vref_lo2 vofs_lo2 0 0 tolmir
-xbo1 vin_bo1 vout_bo1 tap_bo1 vref_bo1 vofs_bo1 0 0 tolmir
-xbo2 vin_bo2 vout_bo2 vout_bo2 vref_bo2 vofs_bo2 0 0 tolmir
+xhi1 vin_hi1 vout_hi1 tap_hi1 vref_hi1 vofs_hi1 0 0 imon_hi1 tolmir
+rimon_hi1 imon_hi1 0 50k
+xhi2 vin_hi2 vout_hi2 vout_hi2 vref_hi2 vofs_hi2 0 0 imon_hi2 tolmir
+rimon_hi2 imon_hi2 0 50k
+xlo1 vin_lo1 vout_lo1 tap_lo1 vref_lo1 vofs_lo1 0 0 imon_lo1 tolmir
+rimon_lo1 imon_lo1 0 50k
+xlo2 vin_lo2 vout_lo2 vout_lo2 vref_lo2 vofs_lo2 0 0 imon_lo2 tolmir
+rimon_lo2 imon_lo2 0 50k
+xbo1 vin_bo1 vout_bo1 tap_bo1 vref_bo1 vofs_bo1 0 0 imon_bo1 tolmir
+rimon_bo1 imon_bo1 0 50k
+xbo2 vin_bo2 vout_bo2 vout_bo2 vref_bo2 vofs_bo2 0 0 imon_bo2 tolmir
+rimon_bo2 imon_bo2 0 50k
 
 * loads with 1 us edges, 1 uF with 100 mohm each
 iload_hi1 vout_hi1 0 0

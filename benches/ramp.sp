@@ -15,14 +15,16 @@ rofsb ofs vofsb 10k
 
 * A: 1.2 V with TAP open, 24 ohm (50 mA)
 va vin pina 0
-xduta pina vouta tapa vrefa vofsa 0 0 tolmir
+xduta pina vouta tapa vrefa vofsa 0 0 imon_a tolmir
+rimon_a imon_a 0 50k
 rloada vouta 0 24
 couta vouta esra 1u
 resra esra 0 0.1
 
 * B: 1.0 V with TAP tied to VOUT, 100 ohm (10 mA)
 vb vin pinb 0
-xdutb pinb voutb voutb vrefb vofsb 0 0 tolmir
+xdutb pinb voutb voutb vrefb vofsb 0 0 imon_b tolmir
+rimon_b imon_b 0 50k
 rloadb voutb 0 100
 coutb voutb esrb 1u
 resrb esrb 0 0.1

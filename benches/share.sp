@@ -12,7 +12,8 @@ rsrc vin 0 10k
 va vin pina 0
 rrefa ref vrefa 10k
 rofsa ofs vofsa 10k
-xduta pina vouta tapa vrefa vofsa 0 0 tolmir
+xduta pina vouta tapa vrefa vofsa 0 0 imon_a tolmir
+rimon_a imon_a 0 50k
 iloada vouta 0 50m
 couta vouta esra 1u
 resra esra 0 0.1
@@ -21,7 +22,8 @@ resra esra 0 0.1
 vb vin pinb 0
 rrefb ref vrefb 10k
 rofsb ofs vofsb 10k
-xdutb pinb voutb voutb vrefb vofsb 0 0 tolmir
+xdutb pinb voutb voutb vrefb vofsb 0 0 imon_b tolmir
+rimon_b imon_b 0 50k
 iloadb voutb 0 10m
 coutb voutb esrb 1u
 resrb esrb 0 0.1

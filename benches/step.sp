@@ -12,7 +12,8 @@ lchain_80_1v2 sup_80_1v2 vin_80_1v2 1e9
 rsrc_80_1v2 vin_80_1v2 0 10k
 vin_80_1v2 vin_80_1v2 pin_80_1v2 0
 vpg_80_1v2 pgnd_80_1v2 0 0
-xdut_80_1v2 pin_80_1v2 vout_80_1v2 tap_80_1v2 vref_80_1v2 vofs_80_1v2 0 pgnd_80_1v2 tolmir
+xdut_80_1v2 pin_80_1v2 vout_80_1v2 tap_80_1v2 vref_80_1v2 vofs_80_1v2 0 pgnd_80_1v2 imon_80_1v2 tolmir
+rimon_80_1v2 imon_80_1v2 0 50k
 cout_80_1v2 vout_80_1v2 esr_80_1v2 1u
 resr_80_1v2 esr_80_1v2 0 0.1
 iload_80_1v2 vout_80_1v2 0 pwl(0 5m 5u 5m 5.1u 60m 20u 60m 20.1u 5m)
@@ -26,7 +27,8 @@ lchain_80_1v0 sup_80_1v0 vin_80_1v0 1e9
 rsrc_80_1v0 vin_80_1v0 0 10k
 vin_80_1v0 vin_80_1v0 pin_80_1v0 0
 vpg_80_1v0 pgnd_80_1v0 0 0
-xdut_80_1v0 pin_80_1v0 vout_80_1v0 tap_80_1v0 vref_80_1v0 vofs_80_1v0 0 pgnd_80_1v0 tolmir
+xdut_80_1v0 pin_80_1v0 vout_80_1v0 tap_80_1v0 vref_80_1v0 vofs_80_1v0 0 pgnd_80_1v0 imon_80_1v0 tolmir
+rimon_80_1v0 imon_80_1v0 0 50k
 cout_80_1v0 vout_80_1v0 esr_80_1v0 1u
 resr_80_1v0 esr_80_1v0 0 0.1
 rtap_80_1v0 tap_80_1v0 vout_80_1v0 1e-3
@@ -41,7 +43,8 @@ lchain_100_1v2 sup_100_1v2 vin_100_1v2 1e9
 rsrc_100_1v2 vin_100_1v2 0 10k
 vin_100_1v2 vin_100_1v2 pin_100_1v2 0
 vpg_100_1v2 pgnd_100_1v2 0 0
-xdut_100_1v2 pin_100_1v2 vout_100_1v2 tap_100_1v2 vref_100_1v2 vofs_100_1v2 0 pgnd_100_1v2 tolmir
+xdut_100_1v2 pin_100_1v2 vout_100_1v2 tap_100_1v2 vref_100_1v2 vofs_100_1v2 0 pgnd_100_1v2 imon_100_1v2 tolmir
+rimon_100_1v2 imon_100_1v2 0 50k
 cout_100_1v2 vout_100_1v2 esr_100_1v2 1u
 resr_100_1v2 esr_100_1v2 0 0.1
 iload_100_1v2 vout_100_1v2 0 pwl(0 5m 5u 5m 5.1u 60m 20u 60m 20.1u 5m)
@@ -55,7 +58,8 @@ lchain_100_1v0 sup_100_1v0 vin_100_1v0 1e9
 rsrc_100_1v0 vin_100_1v0 0 10k
 vin_100_1v0 vin_100_1v0 pin_100_1v0 0
 vpg_100_1v0 pgnd_100_1v0 0 0
-xdut_100_1v0 pin_100_1v0 vout_100_1v0 tap_100_1v0 vref_100_1v0 vofs_100_1v0 0 pgnd_100_1v0 tolmir
+xdut_100_1v0 pin_100_1v0 vout_100_1v0 tap_100_1v0 vref_100_1v0 vofs_100_1v0 0 pgnd_100_1v0 imon_100_1v0 tolmir
+rimon_100_1v0 imon_100_1v0 0 50k
 cout_100_1v0 vout_100_1v0 esr_100_1v0 1u
 resr_100_1v0 esr_100_1v0 0 0.1
 rtap_100_1v0 tap_100_1v0 vout_100_1v0 1e-3
@@ -70,7 +74,8 @@ lchain_120_1v2 sup_120_1v2 vin_120_1v2 1e9
 rsrc_120_1v2 vin_120_1v2 0 10k
 vin_120_1v2 vin_120_1v2 pin_120_1v2 0
 vpg_120_1v2 pgnd_120_1v2 0 0
-xdut_120_1v2 pin_120_1v2 vout_120_1v2 tap_120_1v2 vref_120_1v2 vofs_120_1v2 0 pgnd_120_1v2 tolmir
+xdut_120_1v2 pin_120_1v2 vout_120_1v2 tap_120_1v2 vref_120_1v2 vofs_120_1v2 0 pgnd_120_1v2 imon_120_1v2 tolmir
+rimon_120_1v2 imon_120_1v2 0 50k
 cout_120_1v2 vout_120_1v2 esr_120_1v2 1u
 resr_120_1v2 esr_120_1v2 0 0.1
 iload_120_1v2 vout_120_1v2 0 pwl(0 5m 5u 5m 5.1u 60m 20u 60m 20.1u 5m)
@@ -84,7 +89,8 @@ lchain_120_1v0 sup_120_1v0 vin_120_1v0 1e9
 rsrc_120_1v0 vin_120_1v0 0 10k
 vin_120_1v0 vin_120_1v0 pin_120_1v0 0
 vpg_120_1v0 pgnd_120_1v0 0 0
-xdut_120_1v0 pin_120_1v0 vout_120_1v0 tap_120_1v0 vref_120_1v0 vofs_120_1v0 0 pgnd_120_1v0 tolmir
+xdut_120_1v0 pin_120_1v0 vout_120_1v0 tap_120_1v0 vref_120_1v0 vofs_120_1v0 0 pgnd_120_1v0 imon_120_1v0 tolmir
+rimon_120_1v0 imon_120_1v0 0 50k
 cout_120_1v0 vout_120_1v0 esr_120_1v0 1u
 resr_120_1v0 esr_120_1v0 0 0.1
 rtap_120_1v0 tap_120_1v0 vout_120_1v0 1e-3

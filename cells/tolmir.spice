@@ -2,19 +2,22 @@
 
 * break pairs brought out
 * FB_DIV/FB_AMP voltage loop, IREF_SRC/IREF_CMP shunt loop,
-* EQ_OUT/EQ_GATE equaliser, FVF_OUT/FVF_GATE flipped-voltage follower
-.subckt tolmir_open VIN VOUT TAP VREF VOFS AGND PGND
+* EQ_OUT/EQ_GATE equaliser, FVF_OUT/FVF_GATE flipped-voltage follower,
+* MSNS_OUT/MSNS_AMP monitor hold, USP_OUT/FB_DIV under-shunt injector
+.subckt tolmir_open VIN VOUT TAP VREF VOFS AGND PGND IMON
 + FB_DIV FB_AMP IREF_SRC IREF_CMP EQ_OUT EQ_GATE FVF_OUT FVF_GATE
++ MSNS_OUT MSNS_AMP USP_OUT
 xbias VIN AGND PGND G H IB_EA IB_BUF IB_EQ IB_CMP IB_FVF tolmir_bias
 xea VIN AGND VREF FB_AMP G IB_EA IB_BUF tolmir_ea
 xcore VIN G VOUT ISNS AGND IB_EQ EQ_OUT EQ_GATE tolmir_core
-xshunt VIN VOUT ISNS IREF_CMP AGND PGND H IB_CMP tolmir_shunt
+xshunt VIN VOUT ISNS IREF_CMP AGND PGND H IB_CMP MSNS_OUT tolmir_shunt
 xr3 VIN VOFS IREF_SRC AGND IB_FVF FVF_OUT FVF_GATE tolmir_r3
 xdiv VOUT TAP FB_DIV AGND tolmir_div
 xclamp VIN AGND PGND VREF FB_AMP G H IB_CMP tolmir_clamp
+xmon VIN VOUT MSNS_OUT MSNS_AMP IMON MRG AGND IB_CMP tolmir_mon
 .ends
 
-.subckt tolmir VIN VOUT TAP VREF VOFS AGND PGND
-xopen VIN VOUT TAP VREF VOFS AGND PGND FB FB IREF IREF EQ EQ FVF FVF
-+ tolmir_open
+.subckt tolmir VIN VOUT TAP VREF VOFS AGND PGND IMON
+xopen VIN VOUT TAP VREF VOFS AGND PGND IMON FB FB IREF IREF EQ EQ FVF FVF
++ MSNS MSNS FB tolmir_open
 .ends

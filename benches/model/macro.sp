@@ -13,7 +13,8 @@ vref ref 0 dc {vref} ac 0
 vofs ofs 0 {vofs}
 rref ref vref 10k
 rofs ofs vofs 10k
-xdut pin vout tap vref vofs 0 pgnd tolmir
+xdut pin vout tap vref vofs 0 pgnd imon tolmir
+rimon imon 0 50k
 rtap tap vout 1e12
 iload vout 0 30m
 cout vout esr 1u

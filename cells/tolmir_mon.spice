@@ -1,0 +1,81 @@
+* tolmir_mon: shunt-current monitor, sense drain held at VOUT, copy into IMON
+.subckt tolmir_mon VIN VOUT MSNS MSNS_AMP IMON MRG AGND IB_CMP
+
+* sense feed Mr, 99 units of 8/1, W/L 792
+* The sense finger takes up to 1.2 mA in range and 2.1 mA with VIN clamped
+* near 1.93 V, at 0.29 V of VSD at ss_cold, 80 mA, 1.2 V. 99 units, because
+* PGND carries the sense finger's current too (100 + 1 fingers against 99
+* units gives 9999).
+xmr MSNS MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=99 mult=99
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output copy Mout, one unit of Mr, I_shunt / 10000
+xmout DOUT MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode on Mout, own well on DOUT
+* A5 holds DOUT at MSNS, so Mout sees Mr's VSD whatever IMON does. The gate
+* sits near 0.6 V at 1.0 V out, under a 5T output's reach.
+xcas IMON CG DOUT DOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* A4 bias, 10 uA tail from the comparison diode (2/2)
+xa4_tail T4 IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* A4 pair, sense drain on the pull-up side
+* Symmetric OTA, so MRG can swing from 0.15 V to within 0.15 V of VIN: Mr's
+* VSG runs from 0.29 V (ff_hot) to 0.92 V (ss_cold, 120 mA).
+xa4_s P4 MSNS_AMP T4 AGND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa4_r Q4 VOUT T4 AGND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* A4 loads and mirrors
+xa4_lp P4 P4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=21.16 ps=42.32
+xa4_lq Q4 Q4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=21.16 ps=42.32
+xa4_up MRG P4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=21.16 ps=42.32
+xa4_pm M4 Q4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2
++ ad=2.9 as=5.8 pd=21.16 ps=42.32
+xa4_nd M4 M4 AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa4_dn MRG M4 AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold-loop compensation, Miller from MRG to the sense drain
+xa4_cc MRG MSNS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* A5 bias, 5 uA tail
+xa5_tail T5 IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* A5 pair, MSNS on the pull-up side
+xa5_m P5 MSNS T5 AGND sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=9.16 ps=18.32
+xa5_d Q5 DOUT T5 AGND sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=1.16 as=2.32 pd=9.16 ps=18.32
+
+* A5 loads and mirrors
+xa5_lp P5 P5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa5_lq Q5 Q5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa5_up CG P5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa5_pm M5 Q5 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xa5_nd M5 M5 AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa5_dn CG M5 AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* A5 compensation on the cascode gate
+xa5_cc CG AGND sky130_fd_pr__cap_mim_m3_1 w=30 l=35
+
+* wire estimates
+cw_mrg MRG AGND 100f
+cw_dout DOUT AGND 20f
+.ends
