@@ -15,6 +15,7 @@ xr3 VIN VOFS IREF_SRC AGND IB_FVF FVF_OUT FVF_GATE tolmir_r3
 xdiv VOUT TAP FB_DIV AGND tolmir_div
 xclamp VIN AGND PGND VREF FB_AMP G H IB_CMP tolmir_clamp
 xmon VIN VOUT MSNS_OUT MSNS_AMP IMON MRG AGND IB_CMP tolmir_mon
+xusp VIN MRG USP_OUT AGND IB_CMP tolmir_usp
 .ends
 
 .subckt tolmir VIN VOUT TAP VREF VOFS AGND PGND IMON

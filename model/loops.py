@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.measure import loop_gain_files, phase_margin, read_wrdata
+from model.measure import gain_margin, loop_gain_files, phase_margin, read_wrdata
 
 # bench: (break, feed, figure); feed c is the chain, v is VIN held as by a parallel macro
 FIGURES = {
@@ -14,7 +14,10 @@ FIGURES = {
     "eqloop": [("eq", "c", "pm_deg")],
     "fvfloop": [("fvf", "c", "pm_deg")],
     "monloop": [("mon", "c", "pm_deg")],
+    "usploop": [("usp", "c", "pm_deg")],
 }
+# benches whose points are in overload, with VOUT lowered by the under-shunt protection
+LOWERED = {"usploop"}
 COLUMNS = ("chain_ma", "load_ma", "vout_set", "held", "v(vin)", "v(vout)", "i(vsup)")
 
 
@@ -67,9 +70,13 @@ def read_points(folder):
     return [read_point(folder, name) for name in names]
 
 
-def check_operating_point(point):
-    """The trimmed operating point must regulate, or its margins mean nothing."""
-    if (abs(point.vout - point.vout_set) > 0.05 or not 1.3 < point.vin < 2.0
+def check_operating_point(point, lowered=False):
+    """The trimmed operating point must regulate, or in overload sit under its setting, or its margins mean nothing."""
+    if lowered:
+        off = not 0.02 < point.vout_set - point.vout < 0.7
+    else:
+        off = abs(point.vout - point.vout_set) > 0.05
+    if (off or not 1.3 < point.vin < 2.0
             or abs(point.chain - point.chain_ma / 1000) > 2e-4):
         raise ValueError(f"{point.name}: operating point off, VIN {point.vin:.3f} V, "
                          f"VOUT {point.vout:.3f} V, chain {1000 * point.chain:.2f} mA")
@@ -81,7 +88,7 @@ def margins(bench, folder):
     for point in points:
         if point.feed not in feeds:
             raise ValueError(f"{point.name}: bench {bench} has no figure for this feed")
-        check_operating_point(point)
+        check_operating_point(point, bench in LOWERED)
 
     lines = []
     for brk, feed, figure in FIGURES[bench]:
@@ -94,6 +101,9 @@ def margins(bench, folder):
             pm, fc = phase_margin(freq, gain)
             lines.append(f"{figure} = {pm:.2f}")
             lines.append(f"{figure.replace('pm_', 'fc_').replace('_deg', '')}_hz = {fc:.4g}")
+            if bench in LOWERED:
+                lines.append(f"{figure.replace('pm_', 'gm_').replace('_deg', '')}_db = "
+                             f"{gain_margin(freq, gain):.2f}")
     return lines
 
 

@@ -162,6 +162,33 @@ def phase_margin(freq, gain):
     return min(margins)
 
 
+def gain_margin(freq, gain):
+    """Smallest gain margin in dB over every crossing of the loop phase through -180 degrees (modulo one turn).
+
+    Without such a crossing the margin is taken as 1/|T| at its largest above the
+    last unity crossing, which bounds it from below.
+    """
+    freq = _finite("frequency", np.asarray(freq, dtype=float))
+    gain = _finite("loop gain", np.asarray(gain, dtype=complex))
+    if len(freq) != len(gain) or len(freq) < 2:
+        raise ValueError("frequency and loop gain must match, two points or more")
+    log_mag = np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    offset = (phase + 180 + 180) % 360 - 180
+    margins = []
+    for k in range(len(freq) - 1):
+        a, b = offset[k], offset[k + 1]
+        if a == 0 or (a * b < 0 and abs(a - b) < 180):
+            fraction = 0 if a == 0 else a / (a - b)
+            margins.append(-20 * (log_mag[k] + fraction * (log_mag[k + 1] - log_mag[k])))
+    if margins:
+        return float(min(margins))
+    above = np.flatnonzero(log_mag >= 0)
+    if len(above) == 0 or above[-1] == len(freq) - 1:
+        raise ValueError("no phase crossing and no unity crossing to bound the gain margin")
+    return float(-20 * np.max(log_mag[above[-1] + 1:]))
+
+
 def worst(values, kind):
     """Smallest (kind "min") or largest (kind "max") of the values."""
     if kind not in ("min", "max"):
