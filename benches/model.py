@@ -86,6 +86,37 @@ def comparison_error(path, settings_shunt):
     return [float(value - IREF) for value in sense_at], float(supply)
 
 
+def monitor_draw(path, knee_current=10e-6):
+    """The monitor's draw from VIN as q + shunt / ratio over 10 to 120 mA, and the shunt at which the USP injects knee_current."""
+    data = read_wrdata(path)
+    shunt, supply, injected = data["shunt"].real, data["supply"].real, data["injected"].real
+    span = (shunt > 0.01) & (shunt < 0.12)
+    if span.sum() < 10:
+        raise BenchError(f"{path.name}: the sweep holds {span.sum()} points from 10 to 120 mA of shunt")
+    slope, quiescent = np.polyfit(shunt[span], supply[span], 1)
+    if not 1e-3 < slope < 0.1:
+        raise BenchError(f"{path.name}: monitor draw {slope:.3g} A/A of the shunt current")
+    order = np.argsort(shunt)
+    shunt, injected = shunt[order], injected[order]
+    below = np.nonzero(injected >= knee_current)[0]
+    if len(below) == 0 or below[-1] + 1 >= len(shunt):
+        raise BenchError(f"{path.name}: the injector never crosses {1e6 * knee_current:g} uA")
+    last = below[-1]
+    knee = float(np.interp(knee_current, injected[[last + 1, last]], shunt[[last + 1, last]]))
+    return float(quiescent), float(1 / slope), knee
+
+
+def clamp_table(path):
+    """The overvoltage clamp's current against VIN, less its draw at the table's first point."""
+    data = read_wrdata(path)
+    vin, current = data["v-sweep"].real, data["current"].real
+    if vin[0] > 1.85 or vin[-1] < 2.0:
+        raise BenchError(f"{path.name}: VIN spans {vin[0]:.3f} to {vin[-1]:.3f} V")
+    quiescent = float(current[0])
+    clamp = np.maximum(current - quiescent, 0.0)
+    return quiescent, [float(v) for v in vin], [float(c) for c in clamp]
+
+
 def build(folder):
     """Block benches in order, each fed what the earlier ones measured."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -150,12 +181,21 @@ def build(folder):
             vn_a1 = need(ea, "vn_a1_nv", 1, "ea")[0] * 1e-9
             a1_delay = need(ea, "a1_delay_us", 1, "ea")[0] * 1e-6
 
+    # monitor and under-shunt knee, at the law's VIN at 80 mA
+    simulate(folder, "monitor", {"ib_cmp": currents["cmp"], "supply": core_vin[0]})
+    monitor_q, sense_ratio, usp_knee = monitor_draw(folder / "monitor.txt")
+
+    # overvoltage clamp
+    simulate(folder, "ovp", {"ib_cmp": currents["cmp"]})
+    ovp_q, ovp_vin, ovp_current = clamp_table(folder / "ovp.txt")
+
     # divider
     divider = simulate(folder, "div")
     r_upper = dict(zip(tolmir.SETTINGS, need(divider, "r_upper_ohm", 2, "div")))
     r_lower = dict(zip(tolmir.SETTINGS, need(divider, "r_lower_ohm", 2, "div")))
 
-    iq = bias_supply + a1_supply[1] + a2[1] * 1e-6 + cmp_supply["1.2"] + fvf_supply[2] * 1e-6
+    iq = (bias_supply + a1_supply[1] + a2[1] * 1e-6 + cmp_supply["1.2"] + fvf_supply[2] * 1e-6
+          + monitor_q + ovp_q)
     p = tolmir.Parameters(
         corner=corner, temp_c=temp, vofs=vofs, vref=vref, iq=iq,
         core_current=list(CURRENTS),
@@ -169,6 +209,7 @@ def build(folder):
         shunt_levels=[0.01, 0.03, 0.06, 0.09, 0.12],
         shunt_times={"1.2": [t * 1e-6 for t in turn_on[:5]], "1.0": [t * 1e-6 for t in turn_on[5:]]},
         clamp_times=[t * 1e-6 for t in clamp_on],
+        sense_ratio=sense_ratio, usp_knee=usp_knee, ovp_vin=ovp_vin, ovp_current=ovp_current,
     )
 
     printed += [("k_core", value) for value in k_core]
@@ -186,6 +227,11 @@ def build(folder):
         ("pass_fit_rms_pct", fit.rms_pct),
         ("a1_delay_us", 1e6 * a1_delay),
         ("clamp_onset_mv", 1000 * clamp_onset),
+        ("sense_ratio", sense_ratio),
+        ("usp_knee_ma", 1000 * usp_knee),
+        ("monitor_q_ua", 1e6 * monitor_q),
+        ("ovp_q_ua", 1e6 * ovp_q),
+        ("ovp_1ma_v", float(np.interp(1e-3, ovp_current, ovp_vin))),
     ]
     return p, printed
 
