@@ -2,22 +2,27 @@
 .subckt tolmir_ea VIN AGND VREF FB G IB_EA IB_BUF
 
 * tail, 10 uA in, 20 uA out
-* The pair leaves the tail only 0.09 V at ss_cold (0.15 V at tt), so it runs
+* The pair leaves the tail only 0.11 V at ss_cold (0.18 V at tt), so it runs
 * at W/L 320 and gm/ID 28 there, where VDSAT is 38 mV. Its low VDS against
-* the diode's costs 7 % of the mirrored current at tt and 13 % at ss_cold.
+* the diode's costs 7 % of the mirrored current at tt and 12 % at ss_cold.
 xea_ref IB_EA IB_EA AGND AGND sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16
 + ad=23.2 as=26.1 pd=169.28 ps=185.22
 xea_tail TAIL IB_EA AGND AGND sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32
 + ad=46.4 as=49.3 pd=338.56 ps=349.86
 
 * input pair
-* lvt at gm/ID 25 (tt) to 28 (ss_cold), W.L = 120 um2 for offset. A wider
+* lvt at gm/ID 24 (tt) to 28 (ss_cold), W.L = 120 um2 for offset. A wider
 * pair would lift TAIL further, but its drain and gate capacitance at A and FB
-* cost phase in the loop with VIN held by a parallel macro.
-xea_inp DA FB TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=6
+* cost phase in the loop with VIN held by a parallel macro. The bodies sit on
+* TAIL in an isolated p-well instead, which lifts TAIL by 15 mV at slow NMOS
+* and -40 C (the tail keeps 63 mV of margin there) and costs the loop with
+* VIN held 0.7 deg at ff and -40 C. cw_dnw is the well's junction to its deep
+* n-well on VIN, about 26 x 26 um.
+xea_inp DA FB TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=6
 + ad=17.4 as=23.2 pd=123.48 ps=162.32
-xea_inn A VREF TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=6
+xea_inn A VREF TAIL TAIL sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=6
 + ad=17.4 as=23.2 pd=123.48 ps=162.32
+cw_dnw TAIL VIN 0.2p
 
 * pmos mirror load
 * gm/ID 7, VSG 0.76 V at tt. At 80 mA DA sits 0.12 V below A (G plus the
@@ -45,13 +50,15 @@ xbuf_f VIN A G AGND sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4
 + ad=5.8 as=8.7 pd=42.32 ps=61.74
 
 * sink bias, a replica of the follower stacked on the mirror diode
-* 2 uA/um in the replica and the follower, so IB_BUF sits one follower VGS
-* above the mirror gate. The diode runs at W/L 10 to keep IB_BUF 0.2 V under
-* VIN at ss_cold, 80 mA, where the bias outputs that feed it need that much.
-* L 2 because the sink works at VDS = G, 0.16 V at ss_cold; it gives 76 to
-* 79 uA at every corner.
-xbuf_rep IB_BUF IB_BUF BREF AGND sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The replica runs at a quarter of the follower's 2 uA/um, which puts IB_BUF
+* 65 to 85 mV lower than a full follower VGS over the mirror gate would. At
+* slow NMOS, fast PMOS and -40 C with 80 mA, VIN is 1.51 V and IB_BUF 1.25 V,
+* which leaves the bias outputs that feed it 0.26 V of VSD against a VDSAT of
+* 0.16 V. The diode runs at W/L 10 and L 2 because the sink works at VDS = G,
+* 0.16 V at ss_cold. The sink carries 77 to 78 uA at the three specified
+* corners, and 110 uA at 105 C with res low, where the bias gives 13.7 uA.
+xbuf_rep IB_BUF IB_BUF BREF AGND sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbuf_ref BREF BREF AGND AGND sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2
 + ad=2.9 as=5.8 pd=21.16 ps=41.16
 xbuf_sink G BREF AGND AGND sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=16
@@ -61,10 +68,11 @@ xbuf_sink G BREF AGND AGND sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=16
 * While FB is below VREF, A1 would pull A to its tail and G would have to
 * travel a full VGS further at the end of power-up. The clamp takes A1's
 * whole tail current and holds A at 0.37 V at tt (0.46 V at ss_cold, 0.29 V
-* at ff_hot), 0.2 V or more under the follower's VGS, so G stays at AGND. In
-* regulation its VGS is 0.45 V and it leaks 1.4 nA into A (ss_cold, G = 0.16 V).
-xbuf_clamp VIN IB_BUF A AGND sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* at ff_hot), 0.2 V or more under the follower's VGS, so G stays at AGND. Its
+* width sets the floor against IB_BUF, so the two change together. In
+* regulation its VGS is 0.43 V and it leaks 0.2 nA into A (ss_cold, G = 0.16 V).
+xbuf_clamp VIN IB_BUF A AGND sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1 nf=1
++ ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * wire estimates
 cw_a A AGND 20f

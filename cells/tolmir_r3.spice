@@ -27,21 +27,22 @@ xmtail_low2 tail_low IB_FVF AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.
 
 * input pair
 * gm/ID 15.5 at 5 uA a side (tt), long L and 48 um2 for offset. At 80 mA
-* VDS is 0.42 V at tt and 0.22 V at ss_cold, against a VDSAT of 0.1 V. A wider
-* pair raises the FVF loop's crossover: at W 24 its margin fell to 40 deg at
-* ff_hot.
+* VDS is 0.44 V at tt, 0.24 V at ss_cold and 0.16 V at fast NMOS, slow PMOS
+* and -40 C, against a VDSAT of 0.1 V. A wider pair raises the FVF loop's
+* crossover: at W 24 its margin fell to 40 deg at ff_hot.
 xmpair_x load_x x tail AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmpair_ofs load_ofs VOFS tail AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pmos mirrors
-* lvt at W/L 6, gm/ID 10 (tt) to 12 (ss_cold). VSG is 0.65 V at tt and
-* 0.83 V at ss_cold, which leaves the input pair in saturation with VIN at
-* 1.5 V and X at VOFS. L stays at 2 for the mirror poles: 24/4 loads with the
-* same VSG (and a 6/4 pair) took the FVF loop down to 38 deg at tt.
-xmload_x load_x load_x VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmmirror_x FVF_OUT load_x VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmload_ofs load_ofs load_ofs VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmmirror_ofs turn load_ofs VIN VIN sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* lvt at W/L 7.5, gm/ID 11 (tt) to 13 (ss_cold). VSG is 0.63 V at tt, 0.82 V
+* at ss_cold and 0.87 V at slow PMOS and -40 C, which leaves the input pair in
+* saturation with VIN at 1.5 V and X at VOFS. L stays at 2 for the mirror
+* poles: 24/4 loads with the same VSG (and a 6/4 pair) took the FVF loop down
+* to 38 deg at tt, and 18/2 loads cost it 2 deg at ff_hot where 15/2 cost 1.
+xmload_x load_x load_x VIN VIN sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+xmmirror_x FVF_OUT load_x VIN VIN sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+xmload_ofs load_ofs load_ofs VIN VIN sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
+xmmirror_ofs turn load_ofs VIN VIN sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=2 ad=2.175 as=4.35 pd=16.16 ps=32.32
 
 * nmos mirror
 * gm/ID 10 at 5 uA, VGS 0.75 V at tt, near the sink gate (0.66 V) to balance the output

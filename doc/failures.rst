@@ -237,3 +237,27 @@ in the cells now has mult equal to m, and ``make layout`` writes mult equal to M
 merged device. ``make mult-check`` shows the spread of a multiplied pass unit falling as
 1/sqrt(N) up to N = 1000, and as one unit's with m alone. On the drawn core at tt the sharing
 sigma over 30 samples fell from 1.37 % to 1.15 %, and the static error's stayed at 2.23 mV.
+
+Saturation margins at the skewed corners
+----------------------------------------
+At slow NMOS with fast PMOS (the kit's fs), -40 C, res and cap low, the bias outputs that feed
+IB_BUF kept 38.9 mV of saturation margin at 80 mA with 60 mA of load, against the project's
+50 mV. The follower replica and the sink diode stacked IB_BUF two slow lvt VGS over AGND
+(1.316 V), R3 at its low end put VIN at 1.513 V, and the fast PMOS outputs need a VDSAT of
+0.158 V. The replica now runs at a quarter of the follower's current density (20/0.5 in place
+of 5/0.5), which lowers IB_BUF by 64 to 84 mV over the corners and gives the outputs 103 mV
+there. The floor clamp on A went from 2 to 3.5 um with it, so that A's floor at power-up moved
+by less than 4 mV at every corner. The sink diode is unchanged and the sink still carries 77
+to 78 uA at the three specified corners.
+
+A1's tail had 47.7 mV at the same corner, because TAIL is VREF less the pair's VGS and the
+slow NMOS has its highest threshold there. The pair's bodies now sit on TAIL in an isolated
+p-well, which removes about 15 mV of body effect and gives the tail 62.9 mV. The loop with VIN
+held lost 0.7 degrees at ff and -40 C (47.6 degrees), the voltage loop 0.2 degrees at fast
+NMOS, slow PMOS, 105 C (46.1 degrees), and the voltage loop at ss_cold gained 0.6 degrees. A
+1.5 times wider pair gave 59 mV and would have cost more in the loop with VIN held.
+
+At fast NMOS with slow PMOS (sf), -40 C, res and cap low, the input pair of R3's amplifier had
+45.5 mV, because its slow lvt loads needed 0.88 V of VSG under the same low VIN. Loads of 15/2
+in place of 12/2 give the pair 62.4 mV and cost the FVF loop 0.9 degrees at ff_hot (60.0
+degrees). Loads of 18/2 gave 76 mV for 2.1 degrees.
