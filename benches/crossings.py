@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 RECORD = ROOT / "runs" / "crossings.md"
 
-CORNERS = ["ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_cold_rc_high", "ff_hot_rc_low"]
+CORNERS = ["ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_cold_rc_high", "ff_hot_rc_low",
+           "nslow_pfast_cold_rc_low", "nslow_pfast_hot_rc_low", "nfast_pslow_cold_rc_low", "nfast_pslow_hot_rc_low"]
 # bench: its configuration and the blocks it is the shortest bench of
 BENCHES = {
     "startup": ("signoff/crossings/macro.toml", "tolmir_bias"),
