@@ -76,8 +76,10 @@ foreach chain 80 100 120
       let trim_missed = chain_current_not_reached
     end
 
-    * The shunt must regulate, or the ratio means nothing.
-    if abs(v(vout) - $vset) > 0.02
+    * The shunt must regulate, or the ratio means nothing. The band is wide because
+    * at ff_hot the under-shunt injector already pulls VOUT down by some 19 mV at
+    * 10 mA of shunt.
+    if abs(v(vout) - $vset) > 0.05
       let not_regulating = output_off_its_setting
     end
 

@@ -2,11 +2,12 @@
 .include ../cells/tolmir.spice
 
 * loads as conductances with 1 us edges
-* s12 and s10: one macro at 80 mA, 50 mA at the setting from 60 us, overloaded to 100 mA from 150 to 450 us
+* s12 and s10: one macro at 80 mA, 50 mA at the setting from 60 us, overloaded to 100 mA from 150 to 650 us
 * pa and pb: two 1.2 V macros fed 200 mA together, pa overloaded to 130 mA over the same time
-vg12 g12 0 pwl(0 20m 60u 20m 61u 41.67m 150u 41.67m 151u 83.33m 450u 83.33m 451u 41.67m)
-vg10 g10 0 pwl(0 25m 60u 25m 61u 50m 150u 50m 151u 100m 450u 100m 451u 50m)
-vgpa gpa 0 pwl(0 20m 60u 20m 61u 41.67m 150u 41.67m 151u 108.3m 450u 108.3m 451u 41.67m)
+* U slews at about 6 mV/us, so the overload needs some 250 us to settle.
+vg12 g12 0 pwl(0 20m 60u 20m 61u 41.67m 150u 41.67m 151u 83.33m 650u 83.33m 651u 41.67m)
+vg10 g10 0 pwl(0 25m 60u 25m 61u 50m 150u 50m 151u 100m 650u 100m 651u 50m)
+vgpa gpa 0 pwl(0 20m 60u 20m 61u 41.67m 150u 41.67m 151u 108.3m 650u 108.3m 651u 41.67m)
 bload12 vout12 0 i = v(vout12) * v(g12)
 bload10 vout10 0 i = v(vout10) * v(g10)
 bloadpa voutpa 0 i = v(voutpa) * v(gpa)
@@ -22,6 +23,7 @@ rsrcp vinp 0 10k
 vpa vinp pina 0
 vpb vinp pinb 0
 vpg12 pgnd12 0 0
+vpg10 pgnd10 0 0
 
 * references through 10 kohm
 vref ref 0 {vref}
@@ -37,7 +39,7 @@ rofspb ofs vofspb 10k
 
 xdut12 vin12 vout12 tap12 vref12 vofs12 0 pgnd12 imon12 tolmir
 rimon12 imon12 0 50k
-xdut10 vin10 vout10 vout10 vref10 vofs10 0 0 imon10 tolmir
+xdut10 vin10 vout10 vout10 vref10 vofs10 0 pgnd10 imon10 tolmir
 rimon10 imon10 0 50k
 xdutpa pina voutpa tappa vrefpa vofspa 0 0 imonpa tolmir
 rimonpa imonpa 0 50k
@@ -56,7 +58,7 @@ resrpb esrpb 0 0.1
 
 .control
 set numdgt=15
-tran 20n 750u 0 50n uic
+tran 20n 950u 0 50n uic
 
 * in range at 24 ohm, after power-up and the step from 48 ohm
 meas tran vin_range avg v(vin12) from=110u to=150u
@@ -69,24 +71,27 @@ foreach node vout12 vout10 voutpa voutpb
 end
 
 * overload, late window
-meas tran vin_over avg v(vin12) from=380u to=450u
-meas tran vin_over10 avg v(vin10) from=380u to=450u
-meas tran shunt12 avg i(vpg12) from=380u to=450u
-meas tran ina avg i(vpa) from=380u to=450u
-meas tran inb avg i(vpb) from=380u to=450u
+meas tran vin_over avg v(vin12) from=580u to=650u
+meas tran vin_over10 avg v(vin10) from=580u to=650u
+meas tran shunt12 avg i(vpg12) from=580u to=650u
+meas tran shunt10 avg i(vpg10) from=580u to=650u
+meas tran ina avg i(vpa) from=580u to=650u
+meas tran inb avg i(vpb) from=580u to=650u
 let dev = 1000 * (vin_over - vin_range)
 echo "vin_dev_mv = $&dev"
 let dev = 1000 * (vin_over10 - vin_range10)
 echo "vin_dev_mv = $&dev"
 let value = 1000 * shunt12
 echo "shunt_ma = $&value"
+let value = 1000 * shunt10
+echo "shunt_ma = $&value"
 let value = 1000 * ina
 echo "pair_ma = $&value"
 let value = 1000 * inb
 echo "pair_ma = $&value"
 foreach node vout12 vout10 voutpa voutpb
-  meas tran top max v($node) from=380u to=450u
-  meas tran bottom min v($node) from=380u to=450u
+  meas tran top max v($node) from=580u to=650u
+  meas tran bottom min v($node) from=580u to=650u
   let ripple = 1000 * (top - bottom)
   echo "ripple_mv = $&ripple"
 end
@@ -96,10 +101,10 @@ set settings = ( 1.2 1.0 1.2 )
 set index = 1
 foreach net vout12 vout10 voutpa
   set vset = $settings[$index]
-  meas tran peak max v($net) from=450u to=750u
-  meas tran top max v($net) from=680u to=750u
-  meas tran bottom min v($net) from=680u to=750u
-  meas tran late avg v($net) from=680u to=750u
+  meas tran peak max v($net) from=650u to=950u
+  meas tran top max v($net) from=880u to=950u
+  meas tran bottom min v($net) from=880u to=950u
+  meas tran late avg v($net) from=880u to=950u
   let over = 100 * (peak / $vset - 1)
   let err = 1000 * (late - $vset)
   let ripple = 1000 * (top - bottom)

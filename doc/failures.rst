@@ -226,3 +226,34 @@ clamp's FB at twice its nominal onset, that sample's clamp did not overcome A3 h
 the shunt never turned on, and the measure of its turn-on time failed. This is the case in
 which power-up waits for A1 to lift G. The bench now reads 1000 us for a level that the
 shunt does not reach within the run, and the model then turns the shunt on through A3.
+
+Monitor hold off by 22 mV at ff_hot
+-----------------------------------
+A4 was first a 5T stage with 4/4 lvt loads. At ff_hot, 80 mA with 70 mA of load, Mr needs
+only 0.29 V of VSG, and the loads at 1.25 uA/um sat at 0.79 V with 0.47 V of VDSAT, so A4's
+output device ran in triode and MSNS stood 22 mV over VOUT (monitor ratio -1.6 %). At
+ss_cold the opposite end bites: Mr needs 0.92 V of VSG at 120 mA, which leaves a 5T output
+device no VDS. A4 is now a symmetric OTA with 20/1 lvt loads (0.25 uA/um), whose output swings
+to within about 0.15 V of either rail. About 12 mV of hold error is left at ff_hot.
+
+Under-shunt injector leaking at ff_hot, too weak at ss_cold
+-----------------------------------------------------------
+An lvt injector held off by U near VIN leaked 50 to 85 nA at ff_hot (2.5 mV off VOUT at
+1.2 V), and a standard-VT pfet_01v8 in its place needed 0.82 V of VSG at 0.5 uA at tt and
+could not reach 18 uA from VIN at ss_cold. The injector stays lvt at L = 2, held by a
+replica clamp in regulation. Near the knee the hold cannot help at ff_hot, because the lvt
+replica needs under 0.1 V of VSG there and U can rise no higher than VIN. At 10 mA of shunt
+(80 mA in, 69 mA of load) the injector carries about 0.5 uA and VOUT is 19 mV low. A
+replica five times the injector at 0.13 uA, and the injector and replica at L = 4, were
+tried by hand and left VOUT 17.5 and 18.7 mV low, so the first cut keeps the smaller
+replica. From 19 mA of shunt up, which is all that the 0 to 60 mA load range gives, the
+leak is small (static bench).
+
+Under-shunt low-pass on Mu's gate delayed the copy
+--------------------------------------------------
+The low-pass that rolls the loop off near the voltage loop's 200 kHz peak was first put on
+Mu's gate (1.5 Mohm, 20 pF). When the operating point failed and ngspice fell back to a
+transient one, Mu lagged Mr by 30 us, U fell and all four macros of the usp bench started
+near 0.7 V out with the shunt at 50 to 80 mA. The low-pass now sits between U and the
+injector's gate, so Mu follows Mr at once, and the usp bench powers up from zero instead of
+relying on the operating point.
