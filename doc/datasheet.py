@@ -372,9 +372,9 @@ def read_curve(run):
                 points.append((current[-1], float(row["vin_transistor_v"])))
     except ValueError:
         raise DatasheetError(f"{shown(path)}: a non-numeric field") from None
-    if sorted(point[0] for point in points) != [80.0, 100.0, 120.0]:
+    if sorted(point[0] for point in points) != [80.0, 100.0, 120.0, 160.0, 200.0, 240.0]:
         raise DatasheetError(f"{shown(path)}: transistor points at {[p[0] for p in points]} mA, "
-                             "expected 80, 100 and 120")
+                             "expected 80, 100, 120, 160, 200 and 240")
     return np.array(current), np.array(model), np.array(points)
 
 
@@ -392,12 +392,33 @@ def plot_input(model_runs):
     law = np.array(span)
     ax.plot(law, VOFS + RIN_OHM * law / 1000, ":", color="grey", label="VOFS + 4 Ω · I")
     ax.axvspan(80, 120, color="grey", alpha=0.08)
+    ax.set_ylim(1.3, 2.1)
     ax.set_xlabel("chain current (mA)")
     ax.set_ylabel("VIN (V)")
     ax.set_xlim(*span)
     ax.legend(loc="upper left", ncol=2)
     save(fig, "input_characteristic.png")
     return errors
+
+
+def plot_monitor(runs):
+    """Monitor ratio error against the shunt current at each corner, both outputs, from the mon bench."""
+    fig, ax = figure()
+    worst = (0.0, "")
+    for corner, run in runs.items():
+        shunt = np.array(run.figure("shunt_ma"))
+        error = np.array(run.figure("ratio_err_pct", len(shunt)))
+        order = np.argsort(shunt)
+        ax.plot(shunt[order], error[order], "o-", color=COLOURS[corner], markersize=4, label=corner)
+        index = int(np.argmax(np.abs(error)))
+        if abs(error[index]) > abs(worst[0]):
+            worst = (float(error[index]), f"{corner}, {shunt[index]:.0f} mA")
+    ax.axhspan(-5, 5, color="grey", alpha=0.08)
+    ax.set_xlabel("shunt current (mA)")
+    ax.set_ylabel("I(PGND) / I(IMON) against 10000 (%)")
+    ax.legend(loc="lower right")
+    save(fig, "monitor_ratio.png")
+    return worst
 
 
 def plot_share(run):
