@@ -1,6 +1,6 @@
 * pfet_01v8 2 x 20/1 units under mismatch, multiplied by m with and without mult
 
-* bias of the pass array at tt, 100 mA
+* bias near the pass array's at tt, 113 uA a unit
 vs src 0 1.65
 vg gate 0 0.35
 vd drain 0 1.2
