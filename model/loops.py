@@ -13,6 +13,7 @@ FIGURES = {
              ("fb", "v", "pm_parallel_deg")],
     "eqloop": [("eq", "c", "pm_deg")],
     "fvfloop": [("fvf", "c", "pm_deg")],
+    "ovploop": [("ovp", "c", "pm_deg")],
 }
 COLUMNS = ("chain_ma", "load_ma", "vout_set", "held", "v(vin)", "v(vout)", "i(vsup)")
 
