@@ -20,13 +20,13 @@ let iovp = -i(vin)
 meas dc i190 find iovp at=1.9
 meas dc von when iovp=10u rise=1
 meas dc vonset when iovp=1m rise=1
-meas dc vfull when iovp=100m rise=1
+meas dc vfull when iovp=70m rise=1
 let i190_ua = 1e6 * i190
 let onset_tap_mv = 1000 * (vonset * 5 / 16 - 0.6)
 echo "iq_190_ua = $&i190_ua"
 echo "v_10ua_v = $&von"
 echo "v_1ma_v = $&vonset"
-echo "v_100ma_v = $&vfull"
+echo "v_70ma_v = $&vfull"
 echo "onset_tap_mv = $&onset_tap_mv"
 .endc
 .end

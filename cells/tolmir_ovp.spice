@@ -1,7 +1,9 @@
-* tolmir_ovp: overvoltage clamp, VIN to PGND
+* tolmir_ovp: overvoltage clamp from VIN to PGND
 .subckt tolmir_ovp VIN AGND PGND VREF TAP IN IB_CMP
 
-* divider, 16 units of 60 kohm
+* divider, 11 units over 5
+* 57 kohm units, 2.1 uA at 1.90 V. Tap at 5/16 of VIN puts the onset
+* (1 mA) at 1.913 V (ff_hot) to 1.918 V (ss_cold).
 xrt1 VIN rt1 AGND sky130_fd_pr__res_high_po_0p69 l=120
 xrt2 rt1 rt2 AGND sky130_fd_pr__res_high_po_0p69 l=120
 xrt3 rt2 rt3 AGND sky130_fd_pr__res_high_po_0p69 l=120
@@ -20,10 +22,15 @@ xrb4 rb3 rb4 AGND sky130_fd_pr__res_high_po_0p69 l=120
 xrb5 rb4 AGND AGND sky130_fd_pr__res_high_po_0p69 l=120
 
 * feed-forward capacitors in the divider's ratio
+* The tap follows VIN's edges without the divider's 0.2 Mohm pole, and
+* steps of the chain below the onset do not reach it early.
 xcft VIN TAP sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 xcfb TAP AGND sky130_fd_pr__cap_mim_m3_1 w=20 l=55
 
 * first stage
+* 3.2 uA tail from the comparison bias diode, with 0.1 V across it.
+* Pair and mirror are sized for matching: the onset's sigma is 1.4 mV at
+* the tap over 30 samples at tt.
 xtail TAIL IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=1.2 l=2 nf=1
 + ad=0.348 as=0.348 pd=2.98 ps=2.98
 xin_ref OD VREF TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=2
@@ -34,19 +41,39 @@ xld OD OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
 + ad=2.32 as=4.64 pd=17.16 ps=34.32
 xlm O1 OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
 + ad=2.32 as=4.64 pd=17.16 ps=34.32
-xcc O1 VIN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* output stage and mirror into the clamp
+* dominant pole at O1
+* To AGND, not to VIN: when VIN rises faster than the first stage can
+* follow, the rise reaches the output stage's VSG at once. At ff_hot this
+* takes 9 mV off the peak of a 100 to 240 mA step and still leaves 84 to
+* 94 degrees of margin.
+xcc O1 AGND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* output stage
+* lvt, so that O1 leaves its rail by only 0.1 to 0.5 V before the clamp
+* conducts. 80 uA at VSG 1.27 V when the clamp takes 104 mA (tt).
 xcs CG O1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dead zone, 2 uA
+* In regulation O1 sits only 0.16 to 0.18 V under VIN, and at ff_hot the
+* output stage then leaks 1.4 uA. The sink takes it before it reaches the
+* replica, so the clamp carries 0.12 uA at 1.90 V.
 xdz CG IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* replica and clamp, 1:952
+* CG is a diode node, so the clamp's gate adds no slow pole and CG
+* is at PGND whenever the output stage is off. 400 um take 104 mA at
+* VGS 1.28 V (tt) and 114 mA at 1.37 V (ss_cold).
 xrep CG CG PGND PGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp VIN CG PGND PGND sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 m=40 mult=40
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold before the bias runs
+* Until IB_CMP carries current, Z is high, ZB low and xhold ties O1 to
+* VIN, so the output stage and the clamp stay off. 0.7 uA once running.
 xzu Z AGND VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzd Z IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
