@@ -73,8 +73,9 @@ xclamp VIN CG PGND PGND sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 m=40 mult=40
 
 * hold before the bias runs
 * Until IB_CMP carries current, Z is high, ZB low and xhold ties O1 to
-* VIN, so the output stage and the clamp stay off. 0.7 uA once running.
-xzu Z AGND VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
+* VIN, so the output stage and the clamp stay off. 0.9 uA once running.
+* At L 20 this pfet_01v8 bin has a negative Pclm at ss_cold, so L is 15.
+xzu Z AGND VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzd Z IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
