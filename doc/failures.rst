@@ -226,3 +226,37 @@ clamp's FB at twice its nominal onset, that sample's clamp did not overcome A3 h
 the shunt never turned on, and the measure of its turn-on time failed. This is the case in
 which power-up waits for A1 to lift G. The bench now reads 1000 us for a level that the
 shunt does not reach within the run, and the model then turns the shunt on through A3.
+
+Overvoltage clamp cycling at 55 MHz
+-----------------------------------
+The first overvoltage clamp had no capacitor on its first stage's output, and its loop at
+240 mA crossed over at 55 MHz with -33 degrees of margin (tt). In a hand run of the 100 to
+240 mA step at ss_cold the clamp swung between off and fully on, pulled VIN down to 1.65 V
+each time, and VIN reached 2.8 V. A capacitor of 0.1 to 0.24 pF there brings the crossover
+to about 2 MHz.
+
+Overvoltage clamp on in regulation at ff_hot
+--------------------------------------------
+With an lvt output stage, the first stage's mirror (4/8, strong inversion) stayed in its
+triode region while the pair was only partly steered, so the stage's output sat 0.17 to
+0.32 V under VIN between 1.80 and 1.90 V at ff_hot, where the lvt threshold is 0.1 V. The
+clamp took 15 mA at 1.90 V. A 16/4 mirror in moderate inversion, a 2/0.5 output stage and a
+2 uA sink ahead of the replica bring the whole cell to 8.0 uA at 1.90 V.
+
+Pre-bias of the clamp's output stage
+------------------------------------
+We tried holding the output stage just under conduction in regulation by feeding the first
+stage's mirror from a diode replica of the stage (1:40 and then 1:80), so that a fraction of
+the swing would turn the clamp on. The first stage's output still drifts about 0.1 V with the
+pair's balance between 1.80 and 1.90 V, so the stage's standing current grew tenfold across
+that range and the cell drew 8.7 to 10.6 uA at 1.90 V, with no gain in the step's peak at
+ff_hot (2.035 V). It was dropped.
+
+Overvoltage clamp late at ff_hot
+--------------------------------
+At ff_hot the law reaches 1.925 V at 147 mA, so in a 100 to 240 mA step VIN passes the onset
+a third of the way into the edge and climbs at about 0.5 V/us. With a standard-threshold
+output stage the first stage's output had to fall about 0.9 V before the clamp conducted,
+and VIN peaked at 2.09 V. An lvt stage with a 400 um clamp gave 2.006 V. The capacitor on
+the first stage's output now goes to AGND rather than VIN, so a fast rise of VIN reaches the
+stage's VSG directly, and the peak is 1.997 V (runs/ovp_attempts.csv).
