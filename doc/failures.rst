@@ -249,7 +249,7 @@ We tried holding the output stage just under conduction in regulation by feeding
 stage's mirror from a diode replica of the stage (1:40 and then 1:80), so that a fraction of
 the swing would turn the clamp on. The first stage's output still drifts about 0.1 V with the
 pair's balance between 1.80 and 1.90 V, so the stage's standing current grew tenfold across
-that range and the cell drew 8.7 to 10.6 uA at 1.90 V, with no gain in the step's peak at
+that range and the cell drew 7.9 to 10.6 uA at 1.90 V, with no gain in the step's peak at
 ff_hot (2.035 V). It was dropped.
 
 Overvoltage clamp late at ff_hot
