@@ -26,10 +26,12 @@ rloadb voutb 0 33.3
 coutb voutb esrb 1u
 resrb esrb 0 0.1
 
-* switch: its resistance moves geometrically between 10 mohm and 10 Mohm over 1 us,
-* open from 60 to 100 us
-vctl ctl 0 pwl(0 -2 60u -2 61u 7 100u 7 101u -2)
-bsw sw pinb i = v(sw, pinb) / pow(10, v(ctl))
+* switch, open from 60 to 100 us
+* Its resistance is 10 ohm x u / (1 - u) as its control u moves from 0 to 1 in 1 us, so the
+* macro's current falls and returns at about an even rate over each edge. A geometric sweep
+* of the resistance would move the current within 0.2 us of the edge.
+vctl ctl 0 pwl(0 0 60u 0 61u 1 100u 1 101u 0)
+bsw sw pinb i = v(sw, pinb) * (1 - v(ctl)) / (0.01 + 10 * v(ctl)) + 1e-9 * v(sw, pinb)
 
 .save v(vin) v(pinb) v(vouta) v(voutb) i(va) i(vb)
 
