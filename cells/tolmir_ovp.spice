@@ -3,7 +3,7 @@
 
 * divider, 11 units over 5
 * 57 kohm units, 2.1 uA at 1.90 V. Tap at 5/16 of VIN puts the onset
-* (1 mA) at 1.913 V (ff_hot) to 1.918 V (ss_cold).
+* (1 mA) at 1.911 V (ff_hot) to 1.918 V (ss_cold).
 xrt1 VIN rt1 AGND sky130_fd_pr__res_high_po_0p69 l=120
 xrt2 rt1 rt2 AGND sky130_fd_pr__res_high_po_0p69 l=120
 xrt3 rt2 rt3 AGND sky130_fd_pr__res_high_po_0p69 l=120
@@ -28,11 +28,12 @@ xcft VIN TAP sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 xcfb TAP AGND sky130_fd_pr__cap_mim_m3_1 w=20 l=55
 
 * first stage
-* 3.2 uA tail from the comparison bias diode, with 0.1 V across it.
+* 4.0 uA tail from the comparison bias diode (tt), with 0.09 V across it.
+* At 3.2 uA VIN peaked 4 mV higher in the 100 to 240 mA step at tt.
 * Pair and mirror are sized for matching: the onset's sigma is 1.4 mV at
 * the tap over 30 samples at tt.
-xtail TAIL IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=1.2 l=2 nf=1
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
+xtail TAIL IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1
++ ad=0.464 as=0.464 pd=3.78 ps=3.78
 xin_ref OD VREF TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=2
 + ad=2.32 as=4.64 pd=17.16 ps=34.32
 xin_tap O1 IN TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=2
@@ -45,8 +46,8 @@ xlm O1 OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
 * dominant pole at O1
 * To AGND, not to VIN: when VIN rises faster than the first stage can
 * follow, the rise reaches the output stage's VSG at once. At ff_hot this
-* takes 9 mV off the peak of a 100 to 240 mA step and still leaves 84 to
-* 94 degrees of margin.
+* takes 9 mV off the peak of a 100 to 240 mA step, and the margin is 89
+* degrees or more at 240 mA.
 xcc O1 AGND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * output stage
@@ -56,9 +57,9 @@ xcs CG O1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dead zone, 2 uA
-* In regulation O1 sits only 0.16 to 0.18 V under VIN, and at ff_hot the
-* output stage then leaks 1.4 uA. The sink takes it before it reaches the
-* replica, so the clamp carries 0.12 uA at 1.90 V.
+* In regulation O1 sits only 0.17 to 0.20 V under VIN, and at ff_hot the
+* output stage then leaks 1.6 uA. The sink takes it before it reaches the
+* replica, so the clamp carries 0.3 uA at 1.90 V.
 xdz CG IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -259,4 +259,5 @@ a third of the way into the edge and climbs at about 0.5 V/us. With a standard-t
 output stage the first stage's output had to fall about 0.9 V before the clamp conducted,
 and VIN peaked at 2.09 V. An lvt stage with a 400 um clamp gave 2.006 V. The capacitor on
 the first stage's output now goes to AGND rather than VIN, so a fast rise of VIN reaches the
-stage's VSG directly, and the peak is 1.997 V (runs/ovp_attempts.csv).
+stage's VSG directly, which gave 1.997 V at ff_hot but 2.002 V at tt. A first-stage tail of
+4.0 uA in place of 3.2 uA brings the worst peak to 1.998 V at tt (runs/ovp_attempts.csv).
