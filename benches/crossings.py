@@ -22,6 +22,7 @@ BENCHES = {
     "fvfloop": ("signoff/crossings/macro.toml", "tolmir_r3"),
     "powerup": ("signoff/crossings/macro.toml", "tolmir_clamp, tolmir_bias"),
     "chain": ("signoff/crossings/macro.toml", "whole macro"),
+    "ovp": ("signoff/crossings/macro.toml", "tolmir_ovp"),
 }
 WORKERS = 3
 
