@@ -3,10 +3,11 @@
 * break pairs brought out
 * FB_DIV/FB_AMP voltage loop, IREF_SRC/IREF_CMP shunt loop,
 * EQ_OUT/EQ_GATE equaliser, FVF_OUT/FVF_GATE flipped-voltage follower,
-* MSNS_OUT/MSNS_AMP monitor hold, USP_OUT/FB_DIV under-shunt injector
+* MSNS_OUT/MSNS_AMP monitor hold, USP_OUT/FB_DIV under-shunt injector,
+* OVP_TAP/OVP_IN overvoltage clamp
 .subckt tolmir_open VIN VOUT TAP VREF VOFS AGND PGND IMON
 + FB_DIV FB_AMP IREF_SRC IREF_CMP EQ_OUT EQ_GATE FVF_OUT FVF_GATE
-+ MSNS_OUT MSNS_AMP USP_OUT
++ MSNS_OUT MSNS_AMP USP_OUT OVP_TAP OVP_IN
 xbias VIN AGND PGND G H IB_EA IB_BUF IB_EQ IB_CMP IB_FVF tolmir_bias
 xea VIN AGND VREF FB_AMP G IB_EA IB_BUF tolmir_ea
 xcore VIN G VOUT ISNS AGND IB_EQ EQ_OUT EQ_GATE tolmir_core
@@ -16,9 +17,10 @@ xdiv VOUT TAP FB_DIV AGND tolmir_div
 xclamp VIN AGND PGND VREF FB_AMP G H IB_CMP tolmir_clamp
 xmon VIN VOUT MSNS_OUT MSNS_AMP IMON MRG AGND IB_CMP tolmir_mon
 xusp VIN MRG USP_OUT AGND IB_CMP tolmir_usp
+xovp VIN AGND PGND VREF OVP_TAP OVP_IN IB_CMP tolmir_ovp
 .ends
 
 .subckt tolmir VIN VOUT TAP VREF VOFS AGND PGND IMON
 xopen VIN VOUT TAP VREF VOFS AGND PGND IMON FB FB IREF IREF EQ EQ FVF FVF
-+ MSNS MSNS FB tolmir_open
++ MSNS MSNS FB OVP OVP tolmir_open
 .ends

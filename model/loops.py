@@ -15,6 +15,7 @@ FIGURES = {
     "fvfloop": [("fvf", "c", "pm_deg")],
     "monloop": [("mon", "c", "pm_deg")],
     "usploop": [("usp", "c", "pm_deg")],
+    "ovploop": [("ovp", "c", "pm_deg")],
 }
 # benches whose points are in overload, with VOUT lowered by the under-shunt protection
 LOWERED = {"usploop"}
