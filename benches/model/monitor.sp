@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 dc vh 0.3 1.4 2m
 let shunt = i(vpg) - @m.xshunt.xsense.msky130_fd_pr__nfet_01v8[id]
-let supply = -i(vmon)
+let supply = i(vmon)
 let injected = abs(i(vfb))
 wrdata monitor.txt shunt supply injected
 .endc
