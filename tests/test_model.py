@@ -247,3 +247,30 @@ def test_bench_comparison_error_needs_its_columns():
         bench.comparison_error(CASES / "measure_tran.txt", grid)
     with pytest.raises(bench.BenchError):
         bench.comparison_error(CASES / "model_shunt.txt", [0.01, 0.5])
+
+
+def test_bench_monitor_draw_and_knee():
+    bench = load_bench()
+    quiescent, ratio, knee = bench.monitor_draw(CASES / "model_monitor.txt")
+    # the case draws 30 uA + shunt / 100, and its injector gives 10 uA at 6 mA of shunt
+    assert quiescent == pytest.approx(30e-6, abs=1e-9)
+    assert ratio == pytest.approx(100, rel=1e-6)
+    assert knee == pytest.approx(6e-3, abs=1e-6)
+    assert bench.monitor_draw(CASES / "model_monitor.txt", knee_current=15e-6)[2] == pytest.approx(5.5e-3, abs=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.monitor_draw(CASES / "model_monitor.txt", knee_current=50e-6)
+    with pytest.raises(KeyError):
+        bench.monitor_draw(CASES / "model_ovp.txt")
+
+
+def test_bench_clamp_table():
+    bench = load_bench()
+    quiescent, vin, current = bench.clamp_table(CASES / "model_ovp.txt")
+    # 6 uA of draw, then 2 S over 1.92 V
+    assert quiescent == pytest.approx(6e-6, abs=1e-12)
+    assert tolmir.line(1.97, vin, current) == pytest.approx(0.1, abs=1e-9)
+    assert max(c for v, c in zip(vin, current) if v < 1.915) == 0.0
+    with pytest.raises(bench.BenchError):
+        bench.clamp_table(CASES / "model_ovp_short.txt")
+    with pytest.raises(KeyError):
+        bench.clamp_table(CASES / "model_monitor.txt")
