@@ -421,6 +421,27 @@ def plot_monitor(runs):
     return worst
 
 
+def plot_overload(model_runs, usp_runs):
+    """VOUT against the load's demand at its setting, 80 mA in: the model's curve and the usp bench's points."""
+    fig, ax = figure()
+    demand = np.linspace(40, 140, 51)
+    lowest = (9.0, "")
+    for corner, run in model_runs.items():
+        params = tolmir.Parameters.from_json(run.need("params.json").read_text())
+        points = usp_runs[corner].figure("over_vout_v", 2)
+        for setting, style, point in (("1.2", "-", points[0]), ("1.0", "--", points[1])):
+            vset = float(setting)
+            vout = [tolmir.overload(params, 0.08, vset / (value / 1000), setting)["vout"] for value in demand]
+            ax.plot(demand, vout, style, color=COLOURS[corner], label=f"{corner}, {setting} V, model")
+            ax.plot([100], [point], "o", color=COLOURS[corner], markersize=5)
+            lowest = min(lowest, (point, f"{corner}, {setting} V"))
+    ax.set_xlabel("load's demand at the setting (mA), 80 mA in")
+    ax.set_ylabel("VOUT (V)")
+    ax.legend(loc="lower left", ncol=2, fontsize=7)
+    save(fig, "overload.png")
+    return lowest
+
+
 def plot_share(run):
     path = run.need("ramp.txt")
     try:
@@ -780,7 +801,9 @@ def main(argv=None):
                 "step_tt": Run("step_tt", CONFIG, "step", "tt"),
                 f"loop_{loop_corner}": Run(f"loop_{loop_corner}", CONFIG, "loop", loop_corner),
                 **runs,
-                "noise_tt": Run("noise_tt", CONFIG, "noise", "tt")}
+                "noise_tt": Run("noise_tt", CONFIG, "noise", "tt"),
+                **{f"mon_{corner}": Run(f"mon_{corner}", CONFIG, "mon", corner) for corner in CORNERS},
+                **{f"usp_{corner}": Run(f"usp_{corner}", CONFIG, "usp", corner) for corner in CORNERS}}
         for needed in (ROOT / "benches" / "ramp.sp", ROOT / RAMP_CONFIG):
             if not needed.is_file():
                 raise DatasheetError(f"{shown(needed)} is missing")
@@ -799,12 +822,22 @@ def main(argv=None):
         step_peaks = plot_step(runs["step_tt"])
         powerup_peaks = plot_powerup(runs["powerup_tt"])
         noise_10k, noise_model = plot_noise(runs["noise_tt"], runs["model_tt"])
+        monitor_worst = plot_monitor({corner: runs[f"mon_{corner}"] for corner in CORNERS})
+        overload_low = plot_overload(model_runs, {corner: runs[f"usp_{corner}"] for corner in CORNERS})
+        clamped = {corner: runs[f"model_{corner}"].figure("clamped_vin_err_mv", 3) for corner in CORNERS}
+        clamped_worst = max((abs(value), corner) for corner, values in clamped.items() for value in values)
 
         worst_error = max((abs(value), corner) for corner, values in errors.items() for value in values)
         transistors = "transistors, extracted core"
         curves = [
-            ["input characteristic", f"largest model error {worst_error[0]:.1f} mV ({worst_error[1]})",
-             "model, transistors at 80, 100, 120 mA", ", ".join(f"model_{corner}" for corner in CORNERS)],
+            ["input characteristic", f"largest model error {worst_error[0]:.1f} mV ({worst_error[1]}) "
+             f"from 80 to 120 mA, {clamped_worst[0]:.1f} mV ({clamped_worst[1]}) from 160 to 240 mA",
+             "model, transistors at 80, 100, 120, 160, 200, 240 mA",
+             ", ".join(f"model_{corner}" for corner in CORNERS)],
+            ["monitor ratio", f"worst {monitor_worst[0]:+.2f} % against 10000 ({monitor_worst[1]})",
+             transistors, ", ".join(f"mon_{corner}" for corner in CORNERS)],
+            ["overload", f"VOUT {overload_low[0]:.3f} V at 100 mA of demand, lowest ({overload_low[1]})",
+             f"model; {transistors} (points)", ", ".join(f"usp_{corner}, model_{corner}" for corner in CORNERS)],
             ["share", f"imbalance {share_signed:+.2f} % at {share_total:.0f} mA, largest in "
              f"{1000 * measure.RAMP_WINDOW[0]:.0f} to {1000 * measure.RAMP_WINDOW[1]:.0f} mA",
              transistors, "ramp_tt"],
