@@ -81,6 +81,10 @@ let dev = 1000 * (vin_over - vin_range)
 echo "vin_dev_mv = $&dev"
 let dev = 1000 * (vin_over10 - vin_range10)
 echo "vin_dev_mv = $&dev"
+meas tran vout_over avg v(vout12) from=580u to=650u
+meas tran vout_over10 avg v(vout10) from=580u to=650u
+echo "over_vout_v = $&vout_over"
+echo "over_vout_v = $&vout_over10"
 let value = 1000 * shunt12
 echo "shunt_ma = $&value"
 let value = 1000 * shunt10
