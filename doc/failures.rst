@@ -246,8 +246,9 @@ replica needs under 0.1 V of VSG there and U can rise no higher than VIN. At 10 
 (80 mA in, 69 mA of load) the injector carries about 0.5 uA and VOUT is 19 mV low. A
 replica five times the injector at 0.13 uA, and the injector and replica at L = 4, were
 tried by hand and left VOUT 17.5 and 18.7 mV low, so the first cut keeps the smaller
-replica. From 19 mA of shunt up, which is all that the 0 to 60 mA load range gives, the
-leak is small (static bench).
+replica. In the load range (19 mA of shunt and more) the static bench at ff_hot reads
+-2.1 to -8.6 mV of output error, against -0.6 to +0.6 mV before the injector was added,
+which is within the 15 mV row but no longer small.
 
 Under-shunt low-pass on Mu's gate delayed the copy
 --------------------------------------------------
