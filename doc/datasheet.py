@@ -328,7 +328,8 @@ def area_estimate():
     width, height = core_area()
     drawn = width * height
     blocks = []
-    for name in ("tolmir_bias", "tolmir_ea", "tolmir_shunt", "tolmir_r3", "tolmir_div", "tolmir_clamp"):
+    for name in ("tolmir_bias", "tolmir_ea", "tolmir_shunt", "tolmir_r3", "tolmir_div", "tolmir_clamp",
+                 "tolmir_mon", "tolmir_usp", "tolmir_ovp"):
         areas, counts = device_areas(CELLS / f"{name}.spice")
         estimate = FACTOR_FET * areas["fet"] + FACTOR_RES * areas["res"] + FACTOR_MIM * areas["mim"]
         blocks.append((name, areas, counts, estimate))
@@ -704,7 +705,7 @@ def generated_blocks(stamp, record, specs, pending, results, area, runs):
     header = ["Row", "Limit", "Worst", "Where", "Range", "Status"]
     blocks = {}
     blocks["figures"] = ([f"From the CI record of {stamp} (runs/signoff-{stamp}-table.md). Transistors with "
-                          "the extracted core, the other six blocks from their schematics.", ""]
+                          "the extracted core, the other nine blocks from their schematics.", ""]
                          + rst_table(header, record_rows(table, specs, pending, True)))
     blocks["project"] = ([f"From the same CI record of {stamp}, on the same netlists.", ""]
                          + rst_table(header, record_rows(table, specs, pending, False)))

@@ -8,7 +8,9 @@ reading of the plan added the cases R2-1 and R2-2 at the end of the table. The f
 then read and run at its worst operating points (R3 below), the power-up change was reviewed
 before it was built (SS), and the block that was built was reviewed again as built (CL).
 Figures without a named run come from the signoff run recorded in the README's results. A
-last case, read from the datasheet's loop plot, is at the end (DS).
+case read from the datasheet's loop plot is next (DS), then the review of the finished
+specification (R4) and the review of the protections and the monitor before they were built
+(OV).
 
 .. list-table::
    :header-rows: 1
@@ -349,3 +351,54 @@ one case was read from it.
        at every corner.
      - phase margin at the crossover (rows stability_voltage and stability_shunt); chain,
        powerup and step benches at ss_cold; the loop plot in the datasheet.
+
+Review of the finished specification
+------------------------------------
+
+The macro as signed off was run from a clean clone, at four skewed corners that no run had
+covered, and the mismatch of its multiplied devices was traced to the kit's model text.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The kit divides each mismatch term by sqrt(l w mult) and takes mult nowhere else.
+       The pass array written as m=1000 and the shunt device as m=100, and every merged
+       device of the core's extraction (M=2000 for the array, M=2 for the sense unit), drew
+       the mismatch of one finger, so the share sigma read 1.37 % (30 samples, CI).
+     - serious
+     - mult equal to m on every multiplied kit device in cells/, and ``make layout`` writes
+       mult equal to M beside every merged device. The share sigma at tt fell to 1.15 %
+       (30 samples), the static error's stayed at 2.23 mV.
+     - ``make mult-check`` (runs/mult.md): a pass unit with m = mult = 4, 100 and 1000
+       spreads 0.489, 0.100 and 0.031 times one unit over 1000 fixed seeds, and 0.993 times
+       with m = 1000 alone; rows sharing_mismatch and static_error_spread.
+   * - R4-2
+     - Slow NMOS with fast PMOS (fs), -40 C, res and cap low: the IB_BUF bias outputs kept
+       38.9 mV of saturation margin and A1's tail 47.7 mV, against the project's 50 mV; at
+       fast NMOS with slow PMOS (sf) and -40 C the R3 branch pair kept 45.5 mV. At sf and
+       105 C the voltage and shunt loops kept 46.4 and 46.6 degrees.
+     - minor
+     - Buffer replica at a quarter of the follower's current density (IB_BUF 64 to 84 mV
+       lower), A1's pair in an isolated p-well with its bodies on TAIL, R3's loads 15/2:
+       62.9 mV at fs and -40 C, 62.4 mV at sf and -40 C (static bench, hand runs). The loops
+       at sf and 105 C read 46.1 and 46.4 degrees.
+     - row saturation_margin; four skewed corners in ``make crossings`` (runs/crossings.md).
+   * - R4-3
+     - The voltage loop is conditionally stable (DS-1): at ss_cold, 80 mA, 60 mA load its
+       phase is under -180 degrees from about 45 to 112 kHz with 21 to 41 dB of gain, and a
+       large-signal case that cuts A1's gain by that much would ring.
+     - minor
+     - The dip is kept. Benches show that no large-signal case of the protections rings:
+       overload entry and exit at both outputs and two macros with one overloaded (usp
+       bench), power-up with the clamp's onset and a 5 us outage (powerup bench), each at
+       every corner.
+     - rows usp_ripple (VOUT peak to peak in a late window after each overload event) and
+       powerup_cases_ripple (70 to 80 us, after power-up and the outage), at most 2 mV at
+       every corner.
