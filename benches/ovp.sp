@@ -18,15 +18,27 @@ xovp vin 0 0 vref tap tap ibcmp tolmir_ovp
 dc vin 1.8 2.0 0.5m
 let iovp = -i(vin)
 meas dc i190 find iovp at=1.9
+let i190_ua = 1e6 * i190
+echo "iq_190_ua = $&i190_ua"
+
+* A clamp already on at 1.8 V has no crossing to find. Those measures may fail, their
+* figures are then left out, and their rows fail as not measured.
+let von = 0
+let vonset = 0
+let vfull = 0
 meas dc von when iovp=10u rise=1
 meas dc vonset when iovp=1m rise=1
 meas dc vfull when iovp=70m rise=1
-let i190_ua = 1e6 * i190
-let onset_tap_mv = 1000 * (vonset * 5 / 16 - 0.6)
-echo "iq_190_ua = $&i190_ua"
-echo "v_10ua_v = $&von"
-echo "v_1ma_v = $&vonset"
-echo "v_70ma_v = $&vfull"
-echo "onset_tap_mv = $&onset_tap_mv"
+if von > 0
+  echo "v_10ua_v = $&von"
+end
+if vonset > 0
+  let onset_tap_mv = 1000 * (vonset * 5 / 16 - 0.6)
+  echo "v_1ma_v = $&vonset"
+  echo "onset_tap_mv = $&onset_tap_mv"
+end
+if vfull > 0
+  echo "v_70ma_v = $&vfull"
+end
 .endc
 .end

@@ -21,6 +21,9 @@ section III.
  VREF ─10k─► A1 (5T OTA, lvt NMOS pair, lag-lead at A) ──► NMOS follower ──► G
  FB ◄── divider 1:2:3 on VOUT, TAP between the first two units, 3 pF VOUT to FB
  FB, VREF ──► clamp ──► H (power-up, 2.3 % over the setting); chain-out hold ──► G, H low
+ H ──► sense finger (1/100 of M4) ◄── Mr from VIN, A4 holds its drain at VOUT ──► IMON = I_shunt/10000
+ Mr copy ──► USP: under 6 to 8 mA of shunt it lifts FB, so A1 lowers VOUT until the shunt holds
+ VIN ──► OVP: divider against VREF, clamps VIN to PGND from 1.92 V
  1 uF + 100 mohm on VOUT, off chip
 ```
 
@@ -41,6 +44,40 @@ out: a fifth of a pass unit watches the array's gate drive, and when it can no l
 4 uA with FB under VREF, G and H are pulled low as at the first power-up. Without this hold the
 returning chain current drags G up through the array's gate capacitance and VIN passes 2 V.
 
+## Protections and monitor
+
+Three blocks act beyond the law, as the regulators of the RD53B chips do ("Characterization and
+verification of the Shunt-LDO regulator and its protection circuits for serial powering of the
+ATLAS and CMS pixel detectors", sections 4 to 6).
+
+The shunt-current monitor copies the shunt current to IMON. One more 20/0.15 finger beside the
+100 fingers of M4 shares their gate and source, so it carries a hundredth of the shunt current.
+Its drain must sit at M4's drain voltage for the ratio to hold over the shunt's range, so its
+current comes from VIN through a wide PMOS (Mr) whose gate A4 drives until the finger's drain
+equals VOUT. A unit of Mr, whose drain a cascode and A5 hold at the same voltage, sources
+I_shunt / 10000 into IMON. The finger's current is shunt current that bypasses the pass array, so
+the pin current is the law's plus I_shunt / 100, which moves VIN by up to 4.8 mV at 120 mA of
+shunt, and the model carries it. When the shunt is drawn, the sense finger must sit at the
+centre of the array inside dummies, because the RD53B monitor lost its ratio to STI stress on an
+edge finger.
+
+The under-shunt protection (USP) keeps the shunt conducting when the load asks for more than
+the chain leaves. Without it the shunt current falls to zero, VIN falls toward VOUT and a
+parallel macro takes more than its share. An eighth of a Mr unit feeds an integrating node
+against a 240 nA reference, so under a knee of 6 to 8 mA of shunt the node falls and a
+degenerated PMOS injects current from VIN into FB. A1 then sees FB high and lowers VOUT until a
+resistive load takes the chain current less the knee, and VIN stays on the law. VREF is shared by
+every macro on a chip, so it is never pulled. The sensed shunt current carries COUT's charging
+current as well, so the integrator is slow (39 pF, and a 1.5 Mohm, 20 pF low-pass before the
+injector) and its node is held just above the injector's threshold in regulation. It takes
+150 to 200 us to take an overload over, and VIN leaves the law for that long.
+
+The overvoltage clamp (OVP) is a shunt regulator from VIN to PGND for chain currents above what
+the law allows at 1.95 V (about 175 mA at tt, 147 mA at ff_hot), as when a parallel macro opens.
+A res_high_po divider compares VIN with VREF in a two-stage amplifier that drives a 400 um
+clamp device through a 1:952 mirror. Capacitors across the divider carry VIN's edges to the
+amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 10 uA at 1.90 V.
+
 ## Ports
 
 | Port | Kind | Range |
@@ -50,8 +87,9 @@ returning chain current drags G up through the array's gate capacitance and VIN 
 | TAP | strap | open for 1.2 V, tied to VOUT for 1.0 V |
 | VREF | input | 0.6 V through 10 kohm, gate only |
 | VOFS | input | 1.25 V through 10 kohm, gate only |
-| AGND | ground | every return but the shunt's |
-| PGND | power return | source of the shunt device |
+| AGND | ground | every return but the shunt's and the clamp's |
+| PGND | power return | source of the shunt device, its sense finger and the overvoltage clamp |
+| IMON | monitor out | sources I(PGND) / 10000 into 50 kohm to AGND, 0.05 to 0.6 V for 10 to 120 mA of shunt; keep it under 1.0 V |
 
 ## Blocks
 
@@ -64,9 +102,13 @@ returning chain current drags G up through the array's gate capacitance and VIN 
 | tolmir_r3 | R3, amplified flipped-voltage follower, Iref copy under matched cascodes |
 | tolmir_div | 1:2:3 divider of res_high_po units with a feed-forward capacitor |
 | tolmir_clamp | power-up clamp from FB into H, chain-out hold of G and H |
+| tolmir_shunt | also the monitor's sense finger, a 101st finger of M4 |
+| tolmir_mon | monitor: Mr feeding the sense finger, A4 holding its drain at VOUT, output unit with cascode and A5 into IMON |
+| tolmir_usp | under-shunt protection: copy of Mr against a 240 nA knee on an integrating node, held near threshold, low-pass, injector into FB |
+| tolmir_ovp | overvoltage clamp: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier, 400 um clamp from VIN to PGND |
 
-cells/tolmir.spice holds tolmir_open, which brings out the break pairs (FB, Iref, equaliser, FVF),
-and tolmir, which joins each pair. Device sizes come from the gm/ID tables in model/gmid/, which
+cells/tolmir.spice holds tolmir_open, which brings out the break pairs (FB, Iref, equaliser, FVF,
+the monitor's hold, the USP's injector, the OVP's tap), and tolmir, which joins each pair. Device sizes come from the gm/ID tables in model/gmid/, which
 `make tables` sweeps from the kit's models.
 
 ## Drawn core
