@@ -149,16 +149,20 @@ diode, at 80, 100 and 120 mA and both output voltages.
 ## Model
 
 model/tolmir.py is the model of errors and noise. Every current at the pin is the pass
-array's, the sense unit's, R3's or the overhead's, and the sense current is the Iref copy plus
-the comparison error, so
+array's, the sense unit's, R3's, the overhead's or the monitor's sense finger's, and the sense
+current is the Iref copy plus the comparison error, so
 
-    I = I_pass + I_sense + I_R3 + I_q,   I_pass = k I_sense,   I_sense = m I_R3 + dI
-    I_R3 = (VIN - VOFS - V_os) / R3
-    VIN  = VOFS + V_os + R3 (I - I_q - (k + 1) dI) / ((k + 1) m + 1)
+    I = I_pass + I_sense + I_R3 + I_q + I_mon,   I_pass = k I_sense,   I_sense = m I_R3 + dI
+    I_R3 = (VIN - VOFS - V_os) / R3,   I_mon = I_shunt / N_s
+    VIN  = VOFS + V_os + R3 (I - I_q - I_mon - (k + 1) dI) / ((k + 1) m + 1)
 
 with k the core's copy ratio, m the Iref copy's gain, V_os the FVF's offset (X - VOFS), dI the
-comparison error at the shunt current of the point, and I_q the overhead from VIN other than the
-sense unit and R3. The output is VOUT = (VREF + e) / beta, where e is A1's input error at the G
+comparison error at the shunt current of the point, I_q the overhead from VIN other than the
+sense unit and R3, and N_s the monitor's draw ratio (the sense finger and the IMON unit). Above
+the law's range the overvoltage clamp's current I_ovp(VIN), tabled from its block bench, takes
+the rest, and the pin current splits so that I = I_law(VIN) + I_ovp(VIN). In overload with a
+resistive load R_L the under-shunt protection holds the shunt at its knee, so
+VOUT = (I_pass - knee) / (1/R_L + 1/R_div) with VIN still on the law. The output is VOUT = (VREF + e) / beta, where e is A1's input error at the G
 that the core needs for the current (offset and finite gain, from A1's transfer at that VIN)
 and beta the divider's ratio. The noise at 10 kHz is A1's input noise, the reference's 10 kohm
 and the divider's Thevenin resistance, carried to VOUT by 1/beta. Two macros share the chain
@@ -180,13 +184,19 @@ each block bench what the earlier ones measured. The decks are in benches/model/
 | A1's transfer and input noise | tolmir_ea at the VIN of each current | 1.26 mV at 100 mA, 17.3 nV/rtHz |
 | beta, divider resistance | tolmir_div, both settings | 0.5 and 0.6 |
 | pass array I(VSG, VSD) | core with G at AGND, DC sweep | EKV fit, 4.2 % rms |
-| A1's delay, clamp onset, shunt turn-on | tolmir_ea transient, clamp sweep, shunt transients | 1.83 us, 23.6 mV, 0.05 to 0.84 us |
+| A1's delay, clamp onset, shunt turn-on | tolmir_ea transient, clamp sweep, shunt transients | 1.94 us, 23.6 mV, 0.05 to 0.84 us |
+| N_s, the monitor's quiescent draw, the USP knee | tolmir_shunt, tolmir_mon and tolmir_usp with H swept | 98.95, 32.1 uA, 6.61 mA |
+| I_ovp(VIN) | tolmir_ovp, VIN swept from 1.80 to 2.05 V | 1 mA at 1.917 V, 6.4 uA of draw |
 
 The tt column is from a hand run of the model bench (`signoff sim signoff/tolmir.toml model
---corner tt`) on 2026-12-22. The bench then runs the whole macro at 80, 100 and 120 mA (1.2 V,
-30 mA load) and prints vin_err_mv, the model's VIN less the transistors', for the locked row
-model_agreement, and k_core for the project row model_k (990 to 1010). It prints the model's and
-the macro's output error, input resistance and noise beside them.
+--corner tt`) on 2026-12-22 at 17:00 UTC, on the circuit with the protections and the monitor
+(I_q 346 uA there includes the new blocks' draw; the other parameters moved by under 0.1 mV or
+0.1 % from the run before them). The bench then runs the whole macro at 80, 100 and 120 mA
+(1.2 V, 30 mA load) and prints vin_err_mv, the model's VIN less the transistors', for the locked
+row model_agreement, and k_core for the project row model_k (990 to 1010). It prints the model's
+and the macro's output error, input resistance and noise beside them, and the same VIN
+comparison at 160, 200 and 240 mA, where the clamp holds VIN (clamped_vin_err_mv, 0.03 to
+0.67 mV at tt).
 
 `make records` runs the long records on the model (runs/records.md): the parameters at each
 corner, their spread over 30 fixed-seed samples of the model bench at tt, a thousand mismatch
