@@ -310,8 +310,10 @@ and the row, run or test that covers it.
 | R3-1 to R3-10 | the first cut at its worst operating points | power-up and saturation-margin rows, pytest cases of the phase margin, the layout script's strap and current-density checks |
 | SS-1 to SS-7 | a soft-start and a clamp, before either was built | the powerup bench's rows (SS-3, SS-4); the cases of the soft-start went with it |
 | CL-1, CL-2 | the clamp as built | project row clamp_onset; the hold's enable trip printed by the clamp bench |
-| crossings | `make crossings` | runs/crossings.md, 48 runs met |
+| crossings | `make crossings` | runs/crossings.md |
 | DS-1 | the datasheet's loop plot | the phase-margin rows and the large-signal benches; no change was made |
+| R4-1 to R4-3 | the finished specification, from a clean clone, at four skewed corners and in the kit's model text | `make mult-check` (runs/mult.md), saturation_margin and the skewed crossing corners, the ripple rows of the usp and powerup benches |
+| OV-1 to OV-7 | the protections and the monitor, before they were built | the monitor, USP and OVP rows at every corner and their mismatch rows |
 
 ## Using it
 
@@ -325,9 +327,10 @@ at tt.
 
 Other targets: `make layout` draws the core and writes its merged extraction, `make plot` renders
 the layout picture, `make crossings` runs each block's shortest bench at the crossing corners and
-rewrites runs/crossings.md (about 25 minutes on 8 cores, outside CI), `make records`, `make
-ramp` and `make datasheet` run the long records and the datasheet (outside CI, see Model), and
-`make tables` rewrites the gm/ID tables.
+rewrites runs/crossings.md (outside CI), `make records`, `make ramp` and `make datasheet` run
+the long records and the datasheet (outside CI, see Model), `make mult-check` shows that a kit
+device with mult equal to m spreads as 1/sqrt(m) of one unit (runs/mult.md), and `make tables`
+rewrites the gm/ID tables.
 
 The project needs these tools, which come with the machine and are not installed by the project:
 
