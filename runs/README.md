@@ -16,6 +16,8 @@
 | ramp.csv | the same run, generated | the share against chain current, one row every 0.5 us |
 | mult.md | `make mult-check` (benches/mult_record.py), generated | the spread of one pass unit multiplied 1, 4, 100 and 1000 times with mult, and 1000 times without, over 1000 fixed-seed samples at tt, against 1/sqrt(N) |
 | powerup_overshoot.csv | hand runs of benches/chain.sp and benches/powerup.sp at each corner | attempts at the power-up overshoot, with the change each made |
+| protections_attempts.csv | hand runs of benches/usploop.sp (`signoff sim`) | attempts at the under-shunt loop's gain margin, with the change each made |
+| ovp_attempts.csv | hand runs of benches/ovpstep.sp (`signoff sim`) | attempts at the overvoltage clamp's peak in the 100 to 240 mA step, with the change each made |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
 
