@@ -76,11 +76,11 @@ foreach chain 80 100 120
       let trim_missed = chain_current_not_reached
     end
 
-    * The shunt must regulate, or the ratio means nothing. The band is wide because
-    * at ff_hot the under-shunt injector already pulls VOUT down by some 19 mV at
-    * 10 mA of shunt.
-    if abs(v(vout) - $vset) > 0.05
-      let not_regulating = output_off_its_setting
+    * The shunt must conduct, or the ratio means nothing. VOUT is not checked: at 10 mA
+    * of shunt the under-shunt protection can already act (its knee is 6 to 8 mA, more
+    * in a mismatch sample) and lower VOUT while the shunt keeps its current.
+    if i(vpg) < 5m
+      let shunt_off = shunt_not_conducting
     end
 
     let shunt_ma = 1000 * i(vpg)

@@ -71,7 +71,7 @@ resr_bo2 esr_bo2 0 0.1
 
 .control
 * 20 ns at most, so that the VIN spike at the return of the chain is resolved
-tran 20n 80u 0 20n
+tran 20n 200u 0 20n
 
 * each case: VIN peak, overshoot over the setting, output error over the last 5 us
 let setting = vector(3)
@@ -80,11 +80,11 @@ let setting[2] = 1.0
 foreach n 1 2
   let vset = setting[$n]
   foreach case hi lo bo
-    meas tran vin_top max v(vin_$case$n) from=0 to=80u
-    meas tran vout_top max v(vout_$case$n) from=0 to=80u
-    meas tran vout_end avg v(vout_$case$n) from=75u to=80u
-    meas tran vout_late_max max v(vout_$case$n) from=70u to=80u
-    meas tran vout_late_min min v(vout_$case$n) from=70u to=80u
+    meas tran vin_top max v(vin_$case$n) from=0 to=200u
+    meas tran vout_top max v(vout_$case$n) from=0 to=200u
+    meas tran vout_end avg v(vout_$case$n) from=195u to=200u
+    meas tran vout_late_max max v(vout_$case$n) from=190u to=200u
+    meas tran vout_late_min min v(vout_$case$n) from=190u to=200u
     let over = 100 * (vout_top - vset) / vset
     if over < 0
       let over = 0

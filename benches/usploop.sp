@@ -12,7 +12,7 @@ lchain sup vin 1e9
 rsrc vin 0 10k
 vin vin pin 0
 vpg pgnd 0 0
-xdut pin vout tap vref vofs 0 pgnd imon FBD FBA IRS IRC EQO EQG FVO FVG MSO MSO USPO tolmir_open
+xdut pin vout tap vref vofs 0 pgnd imon FBD FBA IRS IRC EQO EQG FVO FVG MSO MSO USPO OVT OVT tolmir_open
 rimon imon 0 50k
 cout vout esr 1u
 resr esr 0 0.1

@@ -55,7 +55,7 @@ foreach chain 0.08 0.1 0.12 0.16 0.2 0.24
   else
     * Above the law's range the overvoltage clamp leaves the input a fraction of an ohm,
     * where secant steps overshoot, so VIN is found by bisection.
-    set low = 1.8
+    set low = 1.55
     set high = 2.1
     repeat 32
       let value = ($low + $high) / 2
