@@ -52,9 +52,10 @@ layout:
 plot: layout
 	$(PYTHON) layout/plot.py
 
-# each block's shortest bench at the crossing corners, outside CI; writes runs/crossings.md
+# each block's shortest bench at the crossing corners, outside CI; writes runs/crossings.md;
+# CORNERS_RUN="a b" runs only those corners
 crossings: setup layout
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(CORNERS_RUN)
 
 # 0 to 200 mA ramp into two macros at tt, outside CI; writes runs/ramp.md and runs/ramp.csv,
 # and a failed run is recorded there too

@@ -46,8 +46,13 @@ def run(bench, corner):
 
 
 def main():
+    corners = sys.argv[1:] or CORNERS
+    unknown = sorted(set(corners) - set(CORNERS))
+    if unknown:
+        print(f"crossings: no crossing corner {', '.join(unknown)}", file=sys.stderr)
+        return 2
     OUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
+    jobs = [(bench, corner) for corner in corners for bench in BENCHES]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
 
@@ -55,7 +60,9 @@ def main():
         "# Crossings",
         "",
         f"Made by `make crossings` (benches/crossings.py) on {date.today().isoformat()}; this file is generated.",
-        "Each bench ran once at each crossing corner of signoff/crossings/corners.toml, with",
+        f"Corners run: {', '.join(corners)}" + ("." if corners == CORNERS else
+                                                 ", a subset named on the command line."),
+        "Each bench ran once at each of those crossing corners of signoff/crossings/corners.toml, with",
         "`signoff sim ... --samples 0`, on the netlists that signoff/tolmir.toml and signoff/core.toml name",
         "(the core's merged extraction where it has its layout key). Fast and hot at the lowest chain",
         "current (ff_hot at 80 mA) is a point of every one of these benches at ff_hot, so CI runs it.",
