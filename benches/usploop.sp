@@ -92,6 +92,13 @@ foreach rl 9 12
     let held = 0
     let shunt_ma = 1000 * i(vpg)
     echo "shunt_ma = $&shunt_ma"
+
+    * one figure a sample for the knee's spread, the 1.2 V macro into 12 ohm
+    if $rl = 12
+      if $vset > 1.1
+        echo "knee_ma = $&shunt_ma"
+      end
+    end
     wrdata op_{$name}.txt chain_ma load_ma vout_set held v(vin) v(vout) v(xdut.g) v(xdut.h) i(vsup) shunt_ma
 
     * Tian runs

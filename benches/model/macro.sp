@@ -24,49 +24,20 @@ resr esr 0 0.1
 .control
 foreach chain 0.08 0.1 0.12 0.16 0.2 0.24
 
-  * VIN by secant steps until the pin current meets the chain current
-  if $chain < 0.15
-    let value = 1.25 + 4 * $chain
+  * VIN by bisection until the pin current meets the chain current. The pin current
+  * rises with VIN, on the law and on the overvoltage clamp alike, where the clamp
+  * leaves the input a fraction of an ohm and secant steps overshoot.
+  set low = 1.4
+  set high = 2.1
+  repeat 28
+    let value = ($low + $high) / 2
     set supply = $&value
     alter vsup dc = $supply
     op
-    let value = i(vin) - $chain
-    set miss = $&value
-    set supply_before = $supply
-    let value = $supply - 4 * $miss
-    set supply = $&value
-    repeat 5
-      alter vsup dc = $supply
-      op
-      let miss_now = i(vin) - $chain
-      let step = $supply - $supply_before
-      let slope = 4
-      if abs(miss_now - $miss) > 1e-9
-        let slope = step / (miss_now - $miss)
-      end
-      if slope < 1
-        let slope = 4
-      end
-      set supply_before = $supply
-      set miss = $&miss_now
-      let value = $supply - slope * miss_now
-      set supply = $&value
-    end
-  else
-    * Above the law's range the overvoltage clamp leaves the input a fraction of an ohm,
-    * where secant steps overshoot, so VIN is found by bisection.
-    set low = 1.55
-    set high = 2.1
-    repeat 32
-      let value = ($low + $high) / 2
-      set supply = $&value
-      alter vsup dc = $supply
-      op
-      if i(vin) > $chain
-        set high = $supply
-      else
-        set low = $supply
-      end
+    if i(vin) > $chain
+      set high = $supply
+    else
+      set low = $supply
     end
   end
 
