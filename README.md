@@ -210,53 +210,88 @@ plots in doc/plots/.
 ## Results
 
 The figures below are from the signoff run of the CI check on a clean clone on 2026-12-22
-(06:00 UTC), recorded in runs/signoff-2026-12-22-table.md (values in
-runs/signoff-2026-12-22-values.csv) and runs/core-2026-12-22-verdict.txt. Both configurations
-passed whole (SIGNOFF PASS), with the three planted faults caught. Corners are tt (25 C), ss_cold (-40 C, res and cap low) and
-ff_hot (105 C, res and cap high). Every bench of the macro simulates the drawn core from its
-merged extraction (capacitance only) and the six other blocks from their schematics, with
-junction areas. signoff's table calls these figures "on the schematic", because those six
-blocks are not drawn; the netlists of the same run show the core's extraction in every bench.
-The copy ratio is from the core alone, extracted. The model's rows compare the model, with
-its parameters from block benches at the same corner, against the whole macro on transistors.
+(18:12 UTC, commit 3ed5e4b), recorded in runs/signoff-2026-12-22-table.md (values in
+runs/signoff-2026-12-22-values.csv) and runs/core-2026-12-22-verdict.txt. The core's
+configuration passed whole (SIGNOFF PASS). The macro's did not: 46 of its 47 rows were met at
+every corner, and two items failed, as described below the table. Corners are tt (25 C),
+ss_cold (-40 C, res and cap low) and ff_hot (105 C, res and cap high). Every bench of the macro
+simulates the drawn core from its merged extraction (capacitance only) and the nine other blocks
+from their schematics, with junction areas. signoff's table calls these figures "on the
+schematic", because those nine blocks are not drawn; the netlists of the same run show the
+core's extraction in every bench. The copy ratio is from the core alone, extracted. The model's
+rows compare the model, with its parameters from block benches at the same corner, against the
+whole macro on transistors.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| output error after power-up, tt | within 15 mV | 3.13 mV | tt | met |
-| output error after power-up | within 15 mV | 6.12 mV | ss_cold | met |
-| input window | 1.45 to 1.90 V | 1.485 / 1.859 V | ss_cold / ff_hot | met |
-| static output error, 0 to 60 mA | within 15 mV | 6.13 mV | ss_cold | met |
-| static error under mismatch, sigma | reported | 2.23 mV | tt, 30 samples | stretch |
-| sharing, two macros fed 200 mA | 97 to 103 mA | 99.69 mA | ss_cold | met |
-| sharing under mismatch, sigma | at most 2 % | 1.37 % | tt, 30 samples | met |
-| voltage loop phase margin | at least 45 deg | 49.7 deg | ss_cold | met |
-| shunt loop phase margin | at least 45 deg | 50.1 deg | ss_cold | met |
+| output error after power-up, tt | within 15 mV | 3.21 mV | tt | met |
+| output error after power-up | within 15 mV | 6.26 mV | ss_cold | met |
+| input window | 1.45 to 1.90 V | 1.484 / 1.854 V | ss_cold / ff_hot | met |
+| static output error, 0 to 60 mA | within 15 mV | -8.57 mV | ff_hot | met |
+| static error under mismatch, sigma | reported | 2.20 mV | tt, 30 samples | stretch |
+| sharing, two macros fed 200 mA | 97 to 103 mA | 99.89 mA | ss_cold | met |
+| sharing under mismatch, sigma | at most 2 % | 0.84 % | tt, 30 samples | met |
+| voltage loop phase margin | at least 45 deg | 50.1 deg | ss_cold | met |
+| shunt loop phase margin | at least 45 deg | 51.5 deg | ss_cold | met |
 | equaliser loop phase margin | at least 45 deg | 53.4 deg | ss_cold | met |
-| FVF loop phase margin | at least 45 deg | 60.9 deg | ff_hot | met |
-| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 8.27 mV | ff_hot | met |
-| overhead at 100 mA | at most 600 uA | 524 uA | tt | met |
+| FVF loop phase margin | at least 45 deg | 50.9 deg | ff_hot | met |
+| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 7.79 mV | ff_hot | met |
+| overhead at 100 mA | at most 600 uA | 567 uA | tt | met |
 | bias start-up | 90 to 110 % | 100 % | every corner | met |
-| output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 65.7 nV/rtHz | ff_hot | stretch, met |
-| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.39 mV | ff_hot | met |
-| VIN peak at power-up (project) | at most 1.95 V | 1.859 V | ff_hot | met |
-| VOUT overshoot at power-up (project) | at most 10 % | 8.06 % | ff_hot | met |
-| power-up at 120 mA and 80 mA, 5 us outage, VIN peak (project) | at most 1.95 V | 1.849 V | ff_hot | met |
-| the same cases, VOUT overshoot (project) | at most 10 % | 8.95 % | ff_hot, 120 mA, no load | met |
+| output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 66.1 nV/rtHz | ff_hot | stretch, met |
+| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.35 mV | ff_hot | met |
+| VIN peak at power-up (project) | at most 1.95 V | 1.854 V | ff_hot | met |
+| VOUT overshoot at power-up (project) | at most 10 % | 7.94 % | ff_hot | met |
+| power-up at 120 mA and 80 mA, 5 us outage, VIN peak (project) | at most 1.95 V | 1.842 V | ff_hot | met |
+| the same cases, VOUT overshoot (project) | at most 10 % | 8.84 % | ff_hot | met |
+| the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0.52 mV | ff_hot | met |
 | clamp onset over VREF, mean less 3 sigma (project) | at least 4 mV | 6.93 mV | ss_cold, 30 samples | met |
-| VIN through load steps (project) | 1.45 to 1.90 V | 1.477 / 1.863 V | ss_cold / ff_hot | met |
-| voltage loop with VIN held (project) | at least 45 deg | 52.9 deg | ff_hot | met |
-| two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.52 mV, 0.001 mV | ss_cold / ff_hot | met |
-| saturation margin of the tightest devices (project) | at least 50 mV | 52.9 mV | ss_cold | met |
+| VIN through load steps (project) | 1.45 to 1.90 V | 1.477 / 1.858 V | ss_cold / ff_hot | met |
+| voltage loop with VIN held (project) | at least 45 deg | 53.0 deg | ff_hot | met |
+| two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.64 mV, 0.18 mV | ss_cold / ff_hot | met |
+| saturation margin of the tightest devices (project) | at least 50 mV | 69.2 mV | ss_cold | met |
+| model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.9 / 1000.1 | ff_hot / ss_cold | met |
+| monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -1.13 % | ff_hot | met |
+| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 6.5 % | tt, 30 samples | stretch |
+| monitor hold loop phase margin (project) | at least 45 deg | 78.4 deg | ss_cold | met |
+| under-shunt loop in overload, phase margin (project) | at least 45 deg | 67.5 deg | ff_hot | met |
+| the same, gain margin (project) | at least 10 dB | 17.1 dB | ss_cold | met |
+| overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -1.94 mV | ss_cold | met |
+| shunt current held in that overload (project) | at least 4 mA | 6.37 mA | ss_cold | met |
+| two macros fed 200 mA, one overloaded to 130 mA (project) | 97 to 103 mA | 99.77 mA | ss_cold | met |
+| output error back in range (project) | within 15 mV | -6.44 mV | ff_hot | met |
+| overshoot on the return to range (project) | at most 10 % | 0.53 % | ss_cold | met |
+| VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.89 mV | ff_hot | met |
+| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | not measured | tt, 30 samples | failed, see below |
+| overvoltage clamp's current at VIN = 1.90 V (project) | at most 10 uA | 9.42 uA | ff_hot | met |
+| clamp onset at the tap, sigma (project) | at most 2 mV | 1.37 mV | tt, 30 samples | met |
+| VIN at 10 uA of clamp current, mean less 3 sigma (project) | at least 1.90 V | 1.904 V | tt, 30 samples | met |
+| VIN at 70 mA of clamp current, mean plus 3 sigma (project) | at most 1.95 V | 1.944 V | tt, 30 samples | met |
+| VIN at 240 mA steady, both outputs (project) | at most 1.95 V | 1.937 V | ff_hot | met |
+| VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.997 V | tt | met |
+| one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.978 / 1.930 V | ff_hot | met |
+| share 70 us after the reconnection (project) | within 3 % | -0.26 % | ss_cold | met |
+| overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 87.9 deg | ss_cold | met |
 | core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.83 | ff_hot | met |
-| model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.90 / 1000.11 | ff_hot / ss_cold | met |
+
+Two items failed in that run, and both were mended in the commit after it. The knee's mismatch
+row took the usploop bench's shunt current, which the bench prints at four points, and a
+sampled row needs one figure a sample, so the bench now prints knee_ma once (the 1.2 V macro
+into 12 ohm). The planted fault sense_length was not caught, because with the sense unit at
+L = 0.9 um the model bench's secant trim of the whole macro missed at ff_hot and the bench gave
+no figures. The macro is now trimmed by bisection at every current.
 
 The core's own configuration passes whole in the same run (SIGNOFF PASS): DRC in KLayout and
 Magic, LVS, extraction, the copy ratio (999.83 to 1000.1 over the three corners) and both
 planted faults, an equaliser with its inputs swapped in the schematic and the layout alike
 (caught by the copy ratio) and the sense drain joined to the array's drain (caught by LVS).
-The macro's configuration holds the third fault, the sense unit drawn with L = 0.9 um in the
-schematic and the layout alike, which LVS cannot see. The model bench's k falls to 867 to 891
-and the project row model_k catches it at every corner.
+The macro's configuration holds two more faults. One is the sense unit drawn with L = 0.9 um in
+the schematic and the layout alike, which LVS cannot see, where the model bench's k falls to
+867 to 891 and the project row model_k should catch it at every corner; in the run above its
+model bench gave no figures at ff_hot, as described under the table. The other is the
+overvoltage clamp's divider with its ends swapped (tests/faults/ovp_divider.patch), which the
+row ovp_off caught at every corner in that run: the cell alone draws 141.7 mA at 1.90 V at tt
+(a hand run of the ovp bench on a patched copy gave that figure too).
 The core's area is 83,363 um2 (tolmir_core.area_um2).
 
 Inner figures printed by the benches in the same run: G at each chain plateau spans 0.16 V
@@ -275,8 +310,11 @@ every row (runs/crossings.md). The closest are the loop with VIN held at ff and 
 found that loop at 44.7 degrees, which a lower lead resistor in A1 mended (Design failures,
 Parallel-mode margin at ff and -40 C).
 
-The model agrees with the transistors within 0.39 mV on VIN at every corner (row
-model_agreement above). Its long records, from `make records` on 2026-12-22 (runs/records.md),
+The model agrees with the transistors within 0.35 mV on VIN at every corner (row
+model_agreement above), and within 0.7 mV from 160 to 240 mA, where the overvoltage clamp holds
+VIN (model bench, hand runs at tt and ss_cold). Its long records and the ramp below were made
+on 2026-12-22 before the mult repair and the protections, and were not run again on the
+circuit as it stands. Its long records, from `make records` on 2026-12-22 (runs/records.md),
 give a share sigma of 1.10 % over 1,000 mismatch draws of two macros at tt, against 1.37 % from
 the share bench's own 30 samples, so the model reads the spread about a fifth low. It draws
 each parameter independently with the sigma that 30 samples of the model bench showed, so both
@@ -289,15 +327,15 @@ extracted core at tt) keeps the two macros within 0.29 % of an even share from 1
 Its largest imbalance, 92 %, lies below the operating range at 77 mA, where the 1.0 V macro
 has reached its setting while VIN is still under VOFS and the 1.2 V macro takes the rest.
 
-CI on a clean clone took 939 s of wall time on 8 cores, while `make records` ran on the same
-machine: `make layout` about 80 s, pytest 9 s, the core's configuration about 5 minutes (its two
-faults 169 s) and the macro's about 10 minutes (the rows 388 s, the sense-length fault 187 s).
-The benches simulate 15 core devices in place of the 2,435 that Magic extracts flat. The longest
-single run was the step bench at ss_cold, about 217 s from its run folder's file times. Each CI
-log prints its own wall time on its last line.
+In the CI run above, on 8 cores shared with `make datasheet` and the crossings, the core's
+configuration took about 5 minutes (its two faults 150 s) and the macro's rows 1163 s, with its
+faults 208 s, some 30 minutes in all. The benches simulate 15 core devices in place of the 2,435
+that Magic extracts flat. The power-up bench now runs to 200 us and took 4.4 minutes at ff_hot
+in a hand run. Each CI log prints its own wall time on its last line.
 
-signoff/pending is empty. Every row of the specification, and every project row, is met at
-every corner in the run above, and the model, its records, the ramp and the datasheet are built.
+signoff/pending is empty. Every row of the specification is met at every corner in the run
+above, and every project row but the knee's mismatch row, whose bench printed four figures a
+sample there; the model, its records, the ramp and the datasheet are built.
 
 ## Design review
 
