@@ -82,8 +82,9 @@ specification (R4) and the review of the protections and the monitor before they
        2.1 %.
      - minor
      - Units of 2 x 20/1 (40 um2), L as the lever.
-     - sharing_mismatch (30 samples), 1.37 % at tt in the CI run of 2026-12-22; the model's
-       1,000 mismatch draws read 1.10 % (make records, runs/records.md).
+     - sharing_mismatch (30 samples), 0.84 % at tt in the CI run of 2026-12-22 18:12 UTC,
+       after the mult repair of R4-1 (1.37 % before it); the model's 1,000 mismatch draws,
+       made before that repair, read 1.10 % (make records, runs/records.md).
    * - DR10
      - The equaliser loop could not be probed in the extracted core.
      - minor
@@ -375,7 +376,8 @@ covered, and the mismatch of its multiplied devices was traced to the kit's mode
      - serious
      - mult equal to m on every multiplied kit device in cells/, and ``make layout`` writes
        mult equal to M beside every merged device. The share sigma at tt fell to 1.15 %
-       (30 samples), the static error's stayed at 2.23 mV.
+       (30 samples, hand run), the static error's stayed at 2.23 mV. With the protections
+       and the monitor in, the CI run of 2026-12-22 18:12 UTC read 0.84 % and 2.20 mV.
      - ``make mult-check`` (runs/mult.md): a pass unit with m = mult = 4, 100 and 1000
        spreads 0.489, 0.100 and 0.031 times one unit over 1000 fixed seeds, and 0.993 times
        with m = 1000 alone; rows sharing_mismatch and static_error_spread.
