@@ -302,13 +302,23 @@ the law follows R3's own spread (3.2 to 4.9 kohm). The input resistance, the slo
 against the input current at 80, 100 and 120 mA, is 4.02 ohm at tt, 3.23 ohm at ss_cold and
 4.95 ohm at ff_hot, which is R3/k at each corner.
 
-`make crossings` ran each block's shortest bench once at six corners that the ranges allow
-besides the three of CI: ss at 105 C, ff at -40 C, tt at -40 C and at 105 C, ss at -40 C with
-res and cap high, and ff at 105 C with res and cap low. All 48 runs, on the extracted core, met
-every row (runs/crossings.md). The closest are the loop with VIN held at ff and -40 C
-(48.3 degrees) and the power-up overshoot at tt and 105 C (8.3 %). The first crossings run had
-found that loop at 44.7 degrees, which a lower lead resistor in A1 mended (Design failures,
-Parallel-mode margin at ff and -40 C).
+`make crossings` first ran each block's shortest bench at six corners that the ranges allow
+besides the three of CI (ss at 105 C, ff at -40 C, tt at -40 C and at 105 C, ss at -40 C with
+res and cap high, ff at 105 C with res and cap low), and all 48 runs met every row. That record
+is runs/crossings.md as of commit fa7a793, on the circuit before the mult repair and the
+protections, and those six corners were not run again. Four skewed corners were added (slow
+NMOS with fast PMOS and the reverse, at -40 C and 105 C, res and cap low) and ran on the
+circuit as it stands, 44 runs on 2026-12-22 (runs/crossings.md, `make crossings
+CORNERS_RUN=...`). Three of them met every row, including the saturation margin that the
+skewed corners had failed before. At slow NMOS with fast PMOS and 105 C four rows were missed,
+and they are not mended:
+
+| Row | Limit | Figure | Likely cause |
+|---|---|---|---|
+| static output error | within 15 mV | -16.8 mV | the USP's lvt injector leaking into FB, which already costs 8.6 mV at ff_hot |
+| voltage loop phase margin | at least 45 deg | 43.1 deg | not isolated; the same loops read 46.1 and 46.4 deg at the reverse skew and 105 C |
+| shunt loop phase margin | at least 45 deg | 43.8 deg | as above |
+| overvoltage clamp's current at 1.90 V | at most 10 uA | 3.2 mA | the fast lvt output stage leaks past the 2 uA dead-zone sink of the slow NMOS, so the clamp conducts |
 
 The model agrees with the transistors within 0.35 mV on VIN at every corner (row
 model_agreement above), and within 0.7 mV from 160 to 240 mA, where the overvoltage clamp holds
