@@ -325,6 +325,15 @@ voltage loop at ss_cold went from 54.6 to 49.7 degrees. A 3.5 pF feed-forward ca
 divider instead made that margin worse (42.5 degrees). The crossings were then run again on
 the final circuit and are recorded in the crossings record of runs/.
 
+Four skewed corners were added after the review of the finished specification (R4-2) and run
+on the circuit with the protections and the monitor (44 runs, runs/crossings.md). At slow NMOS
+with fast PMOS, 105 C, res and cap low, four rows were missed and are not mended: the static
+output error (-16.8 mV against 15), the voltage and shunt loops (43.1 and 43.8 degrees against
+45) and the overvoltage clamp's current at 1.90 V (3.2 mA against 10 uA). The static error is
+most likely the under-shunt injector's leak into FB, which costs 8.6 mV at ff_hot already. The
+clamp's fast lvt output stage leaks more than its 2 uA dead-zone sink, which is slow NMOS there,
+so the clamp conducts in regulation. The loops' loss was not isolated.
+
 Found with the datasheet
 ------------------------
 
@@ -390,8 +399,11 @@ covered, and the mismatch of its multiplied devices was traced to the kit's mode
      - Buffer replica at a quarter of the follower's current density (IB_BUF 64 to 84 mV
        lower), A1's pair in an isolated p-well with its bodies on TAIL, R3's loads 15/2:
        62.9 mV at fs and -40 C, 62.4 mV at sf and -40 C (static bench, hand runs). The loops
-       at sf and 105 C read 46.1 and 46.4 degrees.
-     - row saturation_margin; four skewed corners in ``make crossings`` (runs/crossings.md).
+       at sf and 105 C read 46.1 and 46.4 degrees, and 45.9 and 47.0 degrees with the
+       protections in.
+     - row saturation_margin; four skewed corners in ``make crossings`` (runs/crossings.md,
+       2026-12-22, on the circuit with the protections): the margin is 61.7 mV or more at
+       all four. At fs and 105 C four other rows were missed there (see Crossings).
    * - R4-3
      - The voltage loop is conditionally stable (DS-1): at ss_cold, 80 mA, 60 mA load its
        phase is under -180 degrees from about 45 to 112 kHz with 21 to 41 dB of gain, and a
