@@ -339,4 +339,7 @@ The slow integrator is what keeps the protection's loop stable, so it was kept. 
 bench now runs to 200 us and takes its end figures and its ripple from 190 to 200 us, where
 VOUT is 11 mV low at ff_hot and the ripple 0.52 mV. The model bench's macro run first lost
 its trim at ss_cold, 160 mA, because its bisection started at 1.80 V and the law sits at
-1.76 V there; it now starts at 1.55 V.
+1.76 V there; it now starts at 1.55 V. With the planted fault of a 0.9 um sense unit the
+secant trim of the lower currents then missed at ff_hot, where the faulted law puts 120 mA at
+the clamp's onset, and the bench gave no figures, so the fault went uncaught in a CI run. The
+macro is now trimmed by bisection at every current.
