@@ -12,7 +12,7 @@ OUT = ROOT / "build" / "crossings"
 RECORD = ROOT / "runs" / "crossings.md"
 
 CORNERS = ["ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_cold_rc_high", "ff_hot_rc_low",
-           "nslow_pfast_cold_rc_low", "nslow_pfast_hot_rc_low", "nfast_pslow_cold_rc_low", "nfast_pslow_hot_rc_low"]
+           "nslow_pfast_cold_rc_low", "nslow_pfast_hot_rc_high", "nfast_pslow_cold_rc_low", "nfast_pslow_hot_rc_low"]
 # bench: its configuration and the blocks it is the shortest bench of
 BENCHES = {
     "startup": ("signoff/crossings/macro.toml", "tolmir_bias"),
