@@ -34,12 +34,13 @@ xea_pm A DA VIN VIN sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=2
 + ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * lag-lead at A
-* 40 pF and 28 kohm at tt: pole near 11 kHz, zero near 145 kHz, mid-band
+* 50 pF and 28 kohm at tt: pole near 9 kHz, zero near 116 kHz, mid-band
 * gain gm1.Rz about 6. Rz also sets the pole with the capacitance at A, which
 * the loop with VIN held needs high: at 31 kohm it kept only 44.7 deg at ff
-* and -40 C.
+* and -40 C. With 40 pF, slow NMOS, fast PMOS and 105 C put the crossover at
+* 320 kHz, too close to the zero, and the margin fell to 43 deg.
 xea_rz A AZ AGND sky130_fd_pr__res_high_po_0p35 l=27
-xea_cz AZ AGND sky130_fd_pr__cap_mim_m3_1 w=100 l=200
+xea_cz AZ AGND sky130_fd_pr__cap_mim_m3_1 w=100 l=250
 
 * gate buffer
 * lvt follower at gm/ID 18, drain on VIN. The 80 uA sink must hold G

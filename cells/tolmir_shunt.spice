@@ -30,10 +30,12 @@ xcmp_out H ISNS AGND AGND sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * lag-lead at H, Miller to VOUT
-* 80 pF and 14 kohm: zero near 140 kHz; the lead resistor is kept low so
-* that its pole with the shunt device's 4 pF gate sits near 3 MHz
+* 100 pF and 14 kohm: zero near 112 kHz, below the 320 kHz crossover of the
+* hot fast-PMOS corner; the lead resistor is kept low so that its pole with
+* the shunt device's 4 pF gate sits near 3 MHz, and a larger one costs the
+* loop with VIN held 8 deg at ff and -40 C
 xsh_rz H HZ AGND sky130_fd_pr__res_high_po_0p35 l=11.5
-xsh_cc HZ VOUT sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+xsh_cc HZ VOUT sky130_fd_pr__cap_mim_m3_1 w=200 l=250
 
 * shunt device
 * 2000 um, gm/ID 9 at 70 mA, so that 120 mA needs under 1.1 V of gate at
