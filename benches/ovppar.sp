@@ -63,5 +63,15 @@ echo "share_after_pct = $&after_a"
 echo "share_after_pct = $&after_b"
 meas tran vin_after max v(vin) from=100u to=180u
 echo "vin_peak_v = $&vin_after"
+
+* the remaining macro's VOUT against its setting through the opening and the reconnection,
+* the larger excursion with its sign
+meas tran vout_top max v(vouta) from=60u to=180u
+meas tran vout_bottom min v(vouta) from=60u to=180u
+let dev = 1000 * (vout_top - 1.2)
+if 1.2 - vout_bottom > vout_top - 1.2
+  let dev = 1000 * (vout_bottom - 1.2)
+end
+echo "vout_dev_mv = $&dev"
 .endc
 .end

@@ -62,6 +62,15 @@ foreach n 1 2 3
   echo "vout_dip_mv = $&dip"
   meas tran vin_back avg v(vin$n) from=150u to=160u
   echo "vin_100_v = $&vin_back"
+
+* VOUT against its setting through the step up and back, the larger excursion with its sign
+  meas tran vout_top max v(vout$n) from=60u to=160u
+  meas tran vout_bottom min v(vout$n) from=60u to=160u
+  let dev = 1000 * (vout_top - vset)
+  if vset - vout_bottom > vout_top - vset
+    let dev = 1000 * (vout_bottom - vset)
+  end
+  echo "vout_dev_mv = $&dev"
   let k = k + 1
 end
 .endc

@@ -1,6 +1,13 @@
 * tolmir static output error, 80 to 120 mA, 0 to 60 mA load, both outputs
 .include ../cells/tolmir.spice
 
+* the macro with the under-shunt protection's output into FB through a probe
+.subckt tolmir_probe VIN VOUT TAP VREF VOFS AGND PGND IMON
+xopen VIN VOUT TAP VREF VOFS AGND PGND IMON FB FB IREF IREF EQ EQ FVF FVF
++ MSNS MSNS USP OVP OVP tolmir_open
+vusp USP FB 0
+.ends
+
 vref ref 0 {vref}
 vofs ofs 0 {vofs}
 
@@ -11,7 +18,7 @@ lchain sup vin 1e9
 rsrc vin 0 10k
 vin vin pin 0
 vpg pgnd 0 0
-xdut pin vout tap vref vofs 0 pgnd imon tolmir
+xdut pin vout tap vref vofs 0 pgnd imon tolmir_probe
 rimon imon 0 50k
 cout vout esr 1u
 resr esr 0 0.1
@@ -75,6 +82,10 @@ foreach chain 80 100 120
       echo "vout_err_mv = $&err"
       echo "eq_residual_mv = $&residual"
       echo "g_v = $&v(xdut.xopen.g)"
+
+      * the protection's current into FB as its share of VOUT, through the divider's top
+      let share = 1000 * i(v.xdut.vusp) * (v(vout) - v(xdut.fb)) / @r.xdut.xopen.xdiv.xrb2.x0.rbody[i]
+      echo "usp_share_mv = $&share"
 
       * saturation margins, abs() because a PMOS may report VDS with either sign
       foreach device xr3.xmpair_x xr3.xmpair_ofs xea.xea_tail
