@@ -95,6 +95,15 @@ foreach n 1 2
     echo "vout_end_mv = $&err"
     let ripple = 1000 * (vout_late_max - vout_late_min)
     echo "vout_ripple_mv = $&ripple"
+
+    * VOUT against its setting from 100 us to the end, the larger excursion with its sign
+    meas tran vout_after_max max v(vout_$case$n) from=100u to=200u
+    meas tran vout_after_min min v(vout_$case$n) from=100u to=200u
+    let settle = 1000 * (vout_after_max - vset)
+    if vset - vout_after_min > vout_after_max - vset
+      let settle = 1000 * (vout_after_min - vset)
+    end
+    echo "vout_settle_mv = $&settle"
   end
 end
 
