@@ -24,6 +24,8 @@ BENCHES = {
     "powerup": ("signoff/crossings/macro.toml", "tolmir_clamp, tolmir_bias"),
     "chain": ("signoff/crossings/macro.toml", "whole macro"),
     "ovp": ("signoff/crossings/macro.toml", "tolmir_ovp"),
+    "ovpstep": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_clamp"),
+    "ovppar": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_clamp"),
     "mon": ("signoff/crossings/macro.toml", "tolmir_mon"),
     "usploop": ("signoff/crossings/macro.toml", "tolmir_usp"),
 }
