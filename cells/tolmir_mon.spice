@@ -1,17 +1,23 @@
 * tolmir_mon: shunt-current monitor, sense drain held at VOUT, copy into IMON
 .subckt tolmir_mon VIN VOUT MSNS MSNS_AMP IMON MRG AGND IB_CMP
 
-* sense feed Mr, 99 units of 8/1, W/L 792
+* sense feed Mr, 99 units of 16/8
 * The sense finger takes up to 1.2 mA in range and 2.1 mA with VIN clamped
-* near 1.93 V, at 0.29 V of VSD at ss_cold, 80 mA, 1.2 V. 99 units, because
-* PGND carries the sense finger's current too (100 + 1 fingers against 99
-* units gives 9999).
-xmr MSNS MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 m=99 mult=99
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* near 1.93 V. At ss_cold Mr needs 1.02 V of VSG at 80 mA (0.30 V of VSD)
+* and 1.09 V at 120 mA, which leaves MRG 0.48 V or more above AGND. 99
+* units, because PGND carries the sense finger's current too (100 + 1
+* fingers against 99 units gives 9999). The USP's detector Mu is sized
+* against this unit at the same L, so the knee moves if either changes alone.
+xmr MSNS MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 m=99 mult=99
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * output copy Mout, one unit of Mr, I_shunt / 10000
-xmout DOUT MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mout carries 1 uA at 10 mA of shunt, so its threshold mismatch sets the
+* ratio's spread there. The long unit runs at a gm/ID near 11 and spreads
+* about 1 % (an 8/1 unit ran near 16 and spread 6 %). Stacks of short units
+* are no substitute, because DIBL leaves a stack 7 to 25 % below one unit.
+xmout DOUT MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * cascode on Mout, own well on DOUT
 * A5 holds DOUT at MSNS, so Mout sees Mr's VSD whatever IMON does. The gate
@@ -25,7 +31,7 @@ xa4_tail T4 IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 
 * A4 pair, sense drain on the pull-up side
 * Symmetric OTA, so MRG can swing from 0.15 V to within 0.15 V of VIN: Mr's
-* VSG runs from 0.29 V (ff_hot) to 0.92 V (ss_cold, 120 mA).
+* VSG runs from 0.36 V (fs_hot, 10 mA) to 1.09 V (ss_cold, 120 mA).
 xa4_s P4 MSNS_AMP T4 AGND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa4_r Q4 VOUT T4 AGND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1

@@ -4,8 +4,8 @@
 * detector copy Mu, an eighth of a unit of Mr
 * With the reference below the knee sits near 7 mA of shunt at tt. Mu works at
 * VIN - U, not at Mr's VSD, so the copy ratio is only roughly 1/8.
-xmu U MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu U MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=8 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * knee reference, about 240 nA from the comparison diode (2/2)
 * Two 0.42/8 in series, as one device of L = 16 past the kit's longest bin.
