@@ -33,7 +33,7 @@ if von > 0
   echo "v_10ua_v = $&von"
 end
 if vonset > 0
-  let onset_tap_mv = 1000 * (vonset * 5 / 16 - 0.6)
+  let onset_tap_mv = 1000 * (vonset * 241 / 769 - 0.6)
   echo "v_1ma_v = $&vonset"
   echo "onset_tap_mv = $&onset_tap_mv"
 end

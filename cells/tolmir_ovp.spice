@@ -2,42 +2,46 @@
 .subckt tolmir_ovp VIN AGND PGND VREF TAP IN IB_CMP
 
 * divider, 11 units over 5
-* 57 kohm units, 2.1 uA at 1.90 V. Tap at 5/16 of VIN puts the onset
-* (1 mA) at 1.911 V (ff_hot) to 1.918 V (ss_cold).
-xrt1 VIN rt1 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt2 rt1 rt2 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt3 rt2 rt3 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt4 rt3 rt4 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt5 rt4 rt5 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt6 rt5 rt6 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt7 rt6 rt7 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt8 rt7 rt8 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt9 rt8 rt9 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt10 rt9 rt10 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrt11 rt10 TAP AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrb1 TAP rb1 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrb2 rb1 rb2 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrb3 rb2 rb3 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrb4 rb3 rb4 AGND sky130_fd_pr__res_high_po_0p69 l=120
-xrb5 rb4 AGND AGND sky130_fd_pr__res_high_po_0p69 l=120
+* 114 kohm units, 1.0 uA at 1.90 V. The lower units are 1 um longer, so the
+* tap is 241/769 of VIN and the onset (1 mA) sits at 1.918 to 1.923 V over
+* the corners, with the 3 mV over balance that the output stage needs.
+xrt1 VIN rt1 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt2 rt1 rt2 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt3 rt2 rt3 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt4 rt3 rt4 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt5 rt4 rt5 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt6 rt5 rt6 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt7 rt6 rt7 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt8 rt7 rt8 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt9 rt8 rt9 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt10 rt9 rt10 AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrt11 rt10 TAP AGND sky130_fd_pr__res_high_po_0p69 l=240
+xrb1 TAP rb1 AGND sky130_fd_pr__res_high_po_0p69 l=241
+xrb2 rb1 rb2 AGND sky130_fd_pr__res_high_po_0p69 l=241
+xrb3 rb2 rb3 AGND sky130_fd_pr__res_high_po_0p69 l=241
+xrb4 rb3 rb4 AGND sky130_fd_pr__res_high_po_0p69 l=241
+xrb5 rb4 AGND AGND sky130_fd_pr__res_high_po_0p69 l=241
 
-* feed-forward capacitors in the divider's ratio
-* The tap follows VIN's edges without the divider's 0.2 Mohm pole, and
-* steps of the chain below the onset do not reach it early.
+* feed-forward capacitors
+* The tap follows VIN's edges without the divider's 1.2 us pole. The input
+* pair's gate adds about 0.6 pF at the tap, so xcfb is smaller than the
+* divider's ratio asks: on a fast rise the tap leads by 13 % (ss_cold) to
+* 21 % (ff_hot) of the rise, and the clamp comes in about 30 mV earlier on a
+* 100 to 240 mA step. At w=20 l=55 the tap lagged 3.5 %. An 80 to 120 mA
+* step in regulation leaves the clamp under 10 nA (ff_hot).
 xcft VIN TAP sky130_fd_pr__cap_mim_m3_1 w=20 l=25
-xcfb TAP AGND sky130_fd_pr__cap_mim_m3_1 w=20 l=55
+xcfb TAP AGND sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * first stage
-* 4.0 uA tail from the comparison bias diode (tt), with 0.09 V across it.
-* At 3.2 uA VIN peaked 4 mV higher in the 100 to 240 mA step at tt.
-* Pair and mirror are sized for matching: the onset's sigma is 1.4 mV at
-* the tap over 30 samples at tt.
-xtail TAIL IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1
-+ ad=0.464 as=0.464 pd=3.78 ps=3.78
-xin_ref OD VREF TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=2
-+ ad=2.32 as=4.64 pd=17.16 ps=34.32
-xin_tap O1 IN TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=2
-+ ad=2.32 as=4.64 pd=17.16 ps=34.32
+* The tail sits at 0.07 to 0.17 V, below its VDSAT, and gives 4.2 uA at
+* 1.65 V (tt), 3.2 uA (ss_cold) to 4.9 uA (ff_hot). The pair at L 4 has the
+* gate area of a 16/8 pair and a higher gm/ID, which the step's peak needs.
+xtail TAIL IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=1.35 l=2 nf=1
++ ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xin_ref OD VREF TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=33.16 ps=66.32
+xin_tap O1 IN TAIL AGND sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=33.16 ps=66.32
 xld OD OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
 + ad=2.32 as=4.64 pd=17.16 ps=34.32
 xlm O1 OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
@@ -45,21 +49,23 @@ xlm O1 OD VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2
 
 * dominant pole at O1
 * To AGND, not to VIN: when VIN rises faster than the first stage can
-* follow, the rise reaches the output stage's VSG at once. At ff_hot this
-* takes 9 mV off the peak of a 100 to 240 mA step, and the margin is 89
-* degrees or more at 240 mA.
-xcc O1 AGND sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* follow, the rise reaches the output stage's VSG at once. At 5x5 the loop
+* at 240 mA crossed at 22 MHz with 31 to 40 degrees, and at 4x4 the clamp's
+* turn-on kicked VIN down and back up to 2.06 V at ff_cold.
+xcc O1 AGND sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * output stage
-* lvt, so that O1 leaves its rail by only 0.1 to 0.5 V before the clamp
-* conducts. 80 uA at VSG 1.27 V when the clamp takes 104 mA (tt).
-xcs CG O1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Standard Vt, so that it is off wherever O1 rests. At 1.90 V O1 sits only
+* 0.17 to 0.26 V under VIN, where the lvt 2/0.5 used before carried 1.5 to
+* 2 uA at fs_hot, past the dead-zone sink, and the clamp drew 3.2 mA. This
+* device leaks under 0.1 uA there and takes 2 uA from VSG 0.67 V (fs_hot)
+* to 1.09 V (sf, -40 C). L 0.25 rather than 0.5 saves O1 about 0.1 V of
+* travel on a fast step. 70 mA at VSG 0.98 V (fs_hot) to 1.38 V (sf, -40 C).
+xcs CG O1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dead zone, 2 uA
-* In regulation O1 sits only 0.17 to 0.20 V under VIN, and at ff_hot the
-* output stage then leaks 1.6 uA. The sink takes it before it reaches the
-* replica, so the clamp carries 0.3 uA at 1.90 V.
+* Takes the output stage's first microamps before they reach the replica.
 xdz CG IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
