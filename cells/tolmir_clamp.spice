@@ -46,7 +46,8 @@ xne_pd NE IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 
 * difference and dead zone
 * About 0.5 uA must flow before anything reaches H, so the output devices
-* stay cut off in regulation (0.1 nA into H at tt, 64 nA of leakage at ff_hot).
+* stay cut off in regulation (0.1 nA into H at tt; the leak of xout at 105 C is
+* cancelled below).
 xdz N IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnd N N AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
@@ -63,6 +64,17 @@ xpd P P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout H P VIN VIN sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4
 + ad=4.06 as=6.09 pd=30.32 ps=43.74
+
+* leak canceller for xout
+* At fast PMOS and 105 C the lvt xout leaks 160 nA with P at VIN, which hides
+* the onset. An off copy of it, gate on VIN, feeds a 1:1 mirror that takes
+* the same current back out of H.
+xlk LK VIN VIN VIN sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=4
++ ad=4.06 as=6.09 pd=30.32 ps=43.74
+xlkd LK LK AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlko H LK AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * chain-out detector
 * A fifth of a pass unit sees the array's VSG. While the chain runs it could
