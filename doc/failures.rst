@@ -343,3 +343,61 @@ its trim at ss_cold, 160 mA, because its bisection started at 1.80 V and the law
 secant trim of the lower currents then missed at ff_hot, where the faulted law puts 120 mA at
 the clamp's onset, and the bench gave no figures, so the fault went uncaught in a CI run. The
 macro is now trimmed by bisection at every current.
+
+Loop margin at slow NMOS, fast PMOS and 105 C
+---------------------------------------------
+With fs_hot in the lock, the voltage and shunt loops kept 43.1 and 43.8 degrees at 80 mA with
+60 mA of load (loop bench, 2026-12-22, schematic with the extracted core). The loop gain is
+about 4 dB lower there than at ss_cold, mostly the shunt device's lower gm/ID at 105 C, so
+the crossover falls to 316 kHz, close to the two lag-lead zeros near 140 kHz, where the phase
+is still climbing from -180 degrees. A larger H lead resistor or divider feed-forward
+capacitor raised the crossover and the margin there, but took the loop with VIN held to 31 to
+40 degrees at ff and -40 C. Larger lag-lead capacitors (A1's 40 to 50 pF, H's 80 to 100 pF)
+move both zeros down without raising the gain above them, and gave 50.0 and 50.7 degrees at
+fs_hot, 57.5 degrees at ss_cold and 48.4 degrees with VIN held at ff and -40 C. The attempts
+are in runs/loop_attempts.csv.
+
+Overvoltage clamp conducting at 1.90 V at fast PMOS and 105 C
+--------------------------------------------------------------
+The clamp's dead zone assumed that its lvt output stage was nearly off with the first stage at
+rest. At 1.90 V the first stage is close to balance and its mirror leaves O1 only 0.17 to
+0.26 V under VIN, which turns on an lvt PMOS whose threshold is 0.17 V at fs and 105 C; the
+stage carried 1.5 to 2 uA, past its 2 uA sink, and the clamp drew 3.2 mA. The output stage
+is now a standard-threshold pfet_01v8 (4/0.25), which leaks under 0.1 uA there. The faster
+stage then needed its feed-forward capacitors resized: they had been set in the divider's
+ratio without the input pair's gate load, so the tap lagged a fast rise by 3.5 %. A first
+cut with 0.05 pF at O1 crossed over at 22 MHz with 31 to 40 degrees at 240 mA, which the
+ovploop bench caught; 0.16 pF at O1 mended it. The attempts are in runs/ovp_attempts.csv.
+
+Power-up clamp's onset hidden by its own leak
+---------------------------------------------
+At fs_hot the clamp bench found no onset: the lvt output device (28/1) leaks 158 nA into H
+with its gate at VIN, above the 100 nA at which the onset is read. An off copy of the device
+now feeds a 1:1 NMOS mirror that takes the same current out of H, and the onset reads 9.9 mV
+(mean less three sigma of 30 samples) at fs_hot.
+
+Monitor units stacked in series
+-------------------------------
+To cut the output copy's mismatch without changing Mr's unit, Mout was first built as a 4 x 4
+to 8 x 8 series-parallel array of 8/1 lvt units. Such an array carries 6.5 to 25 % less than
+one unit, depending on corner, current and VSD, because the upper devices of a stack see
+little VSD and lose the unit's drain-induced barrier lowering. Mr and Mout now use a longer
+unit (16/8). The under-shunt protection's knee had depended on the same effect in its 1/1
+detector copy: an eighth of the new unit (2/8) moved the knee to 16 mA, so the copy is now
+sized against the knee. The kit's nfet mismatch at L = 0.15 is also about 1.4 times what
+A/sqrt(WL) gives, which makes the sense finger the largest part of the monitor's remaining
+spread. The attempts are in runs/monitor_attempts.csv.
+
+VOUT's dip on the chain's return
+--------------------------------
+When the chain steps back from 240 to 100 mA, VOUT dips 40 to 68 mV. The pass current falls
+with the chain at once, but VIN can reach the law's value only as fast as A1 moves G, and
+for about a microsecond the comparison still reads Iref above Isense and holds the shunt at
+its 240 mA level, so COUT supplies the difference. Compensation changes moved the dip between
+67 and 78 mV at ss_cold, and a capacitor from VIN to H cost 6 to 9 degrees of loop margin
+with no gain. An undershoot output on the power-up clamp, which pulls H down when FB falls
+under VREF, held the return within 50 mV at every corner in hand runs, but under mismatch its
+onset lay above VREF at every corner, and with a dead zone wide enough to clear mismatch the
+dip was 53 mV at ss_cold. The step up overshoots 52 mV at tt by the same lag, and at a
+partner's reconnection the partner's power-up takes the chain for about 4 us. None of it was
+kept. The attempts are in runs/dip_attempts.csv.

@@ -17,7 +17,10 @@
 | mult.md | `make mult-check` (benches/mult_record.py), generated | the spread of one pass unit multiplied 1, 4, 100 and 1000 times with mult, and 1000 times without, over 1000 fixed-seed samples at tt, against 1/sqrt(N) |
 | powerup_overshoot.csv | hand runs of benches/chain.sp and benches/powerup.sp at each corner | attempts at the power-up overshoot, with the change each made |
 | protections_attempts.csv | hand runs of benches/usploop.sp (`signoff sim`) | attempts at the under-shunt loop's gain margin, with the change each made |
-| ovp_attempts.csv | hand runs of benches/ovpstep.sp (`signoff sim`) | attempts at the overvoltage clamp's peak in the 100 to 240 mA step, with the change each made |
+| ovp_attempts.csv | hand runs of benches/ovpstep.sp and benches/ovp.sp (`signoff sim`, and copies of its decks where marked) | attempts at the overvoltage clamp's peak in the 100 to 240 mA step, and its current at 1.90 V, with the change each made |
+| loop_attempts.csv | copies of the loop and ovpstep decks that `signoff sim` wrote, rerun with one cell edited | attempts at the voltage and shunt loops' margin at fs_hot, with the loop with VIN held and the return dip beside them |
+| monitor_attempts.csv | `signoff sim` of benches/mon.sp (30 samples at tt) and hand copies of its deck | attempts at the monitor ratio's spread at 10 mA of shunt, with each device's share |
+| dip_attempts.csv | `signoff sim` of benches/ovpstep.sp and benches/ovppar.sp, copies of their decks with one cell edited, and the runs of the review of the undershoot output | attempts at VOUT through the chain's return from 240 mA and a partner's reconnection |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
 
