@@ -29,7 +29,7 @@ BENCHES = {
     "mon": ("signoff/crossings/macro.toml", "tolmir_mon"),
     "usploop": ("signoff/crossings/macro.toml", "tolmir_usp"),
 }
-WORKERS = 3
+WORKERS = 4
 
 
 def run(bench, corner):
