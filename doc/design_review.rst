@@ -10,7 +10,9 @@ before it was built (SS), and the block that was built was reviewed again as bui
 Figures without a named run come from the signoff run recorded in the README's results. A
 case read from the datasheet's loop plot is next (DS), then the review of the finished
 specification (R4) and the review of the protections and the monitor before they were built
-(OV).
+(OV). The protections were then run at corners beyond CI's (R5), and the two changes that
+answered R5 were each read by a fresh reviewer before they were built (US for the under-shunt
+protection, UC for an undershoot output on the power-up clamp).
 
 .. list-table::
    :header-rows: 1
@@ -505,3 +507,208 @@ most 5.3 %, the chain-out hold tripped and released); overload entry and exit at
 the injector of the plan; the sense finger's draw on the law and the share (by hand); the
 overhead at tt (541.5 uA); the regulator while the clamp holds VIN (M4 at 209 mA, VOUT within
 3.3 mV); the clamp device's leakage at 105 C (13 nA).
+
+Review of the protections at every corner
+------------------------------------------
+
+The macro as landed with its protections was run at corners beyond CI's, each bench once, and
+a copy with the under-shunt injector's output on a dummy load separated the protection's share
+of each figure. Slow NMOS with fast PMOS at 105 C (fs_hot) then joined the lock. Figures
+after the fix come from hand runs of ``signoff sim`` on 2026-12-23 (schematic with the
+extracted core) unless the CI record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The under-shunt injector leaks into FB in regulation: static error -8.57 mV at ff_hot
+       and -16.8 mV at fs_hot, against 0.66 and 4.90 mV with its output disconnected. At
+       fs_hot the lvt PMOS threshold is 0.17 V and the hold sat only 19 mV over the
+       replica's gate, so the 80/2 injector carried 0.31 to 0.41 uA (up to 21.6 mV of VOUT).
+     - serious
+     - A 2.4 uA dead zone between the injector and FB (3.3 uA at fs_hot), then a cascoded
+       mirror of gain 2 into a standard-threshold PMOS mirror into FB; a narrower injector
+       (10/2, 20 kohm) whose threshold sits 0.2 V or more under VIN at fs_hot. Reviewed as
+       US before it was built. Static error 3.25, 6.27, 0.64 and 4.90 mV at tt, ss_cold,
+       ff_hot and fs_hot; the protection's share of VOUT at most 0.016 mV.
+     - new row usp_off (at most 1 mV), static_error at every corner.
+   * - R5-2
+     - With 80 mA and 60 mA of load COUT charges for about 60 us with the shunt off, the
+       detector integrates and lifts FB: VOUT 30 mV low at 80 us and 11 mV low at 200 us
+       (ff_hot), 16.8 mV low at 200 us at fs, 105 C, res and cap high.
+     - serious
+     - The dead zone of R5-1 covers the injector's excursion at power-up (1 uA at fs_hot):
+       U's fall leaves the narrow injector 0.35 to 0.42 V short of the gate drive it needs
+       to pass the dead zone. The capacitor from VOUT to U that was proposed for this was
+       dropped (US-1, US-4). VOUT within 0.6 to 6.2 mV of its setting from 100 us on, every
+       case and corner, and 0.75 to 2.3 mV at fs, 105 C, res and cap high.
+     - new row powerup_settle (within 15 mV from 100 us), every corner; the usp rows.
+   * - R5-3
+     - The overvoltage clamp draws 3.2 mA at 1.90 V at fs_hot: at 1.90 V its first stage is
+       near balance, O1 sits 0.17 to 0.26 V under VIN, and the lvt output stage carries more
+       than its 2 uA sink.
+     - serious
+     - Standard-threshold output stage (pfet_01v8 4/0.25), feed-forward capacitors sized
+       with the input pair's gate load, 0.16 pF at O1, a pair of 32/4 on 4.2 uA and a
+       divider of half the current. 6.56, 5.90, 7.12 and 6.66 uA at 1.90 V at the four
+       corners, at most 7.41 uA at the crossings.
+     - row ovp_off, every corner; ovp_off_mismatch at tt, ff_hot and fs_hot (1.9095 to
+       1.9109 V).
+   * - R5-4
+     - ovp_step_peak at 2.0033 V (ss_hot) and 2.0062 V (ff_cold), and 1.9969 V at tt.
+     - serious
+     - The tap now leads a fast rise by 13 to 21 %, so the clamp comes in about 30 mV
+       earlier. Worst peak 1.9803 V over the locked corners and 1.9830 V over the crossings.
+     - row ovp_step_peak, every corner; ovpstep and ovppar in ``make crossings``.
+   * - R5-5
+     - VOUT dips 40 to 68 mV when the chain steps back from 240 to 100 mA, and the remaining
+       macro's VOUT falls 100 mV at a partner's reconnection (fs_hot). The pass current
+       follows the chain at once, but VIN reaches the law's value only as fast as A1 moves
+       G, and for about a microsecond the comparison holds the shunt at its 240 mA level.
+       At the reconnection the partner powers up and takes 170 to 190 mA of the chain for
+       about 4 us. The step up overshoots by the same lag (52 mV at tt).
+     - serious
+     - Not mended. Three attempts (runs/dip_attempts.csv): compensation, a capacitor from
+       VIN to H, and an undershoot output on the power-up clamp, reviewed as UC. Mending it
+       needs G to follow the chain faster than the voltage loop allows, and the partner's
+       inrush limited to its law during power-up, each a new loop.
+     - rows ovp_step_vout and ovp_open_vout (within 50 mV), pending with their figures.
+   * - R5-6
+     - The voltage and shunt loops keep 43.1 and 43.8 degrees at fs_hot, with or without the
+       protection; the gain there is about 4 dB under ss_cold's and the crossover (316 kHz)
+       falls near the two lag-lead zeros.
+     - serious
+     - A1's lag-lead capacitor 40 to 50 pF and H's 80 to 100 pF, which move both zeros down
+       without raising the gain above them (runs/loop_attempts.csv). 50.0 and 50.7 degrees at
+       fs_hot, 57.5 at ss_cold; the loop with VIN held keeps 48.4 degrees at ff and -40 C.
+     - rows stability_voltage, stability_shunt and stability_parallel, every corner.
+   * - R5-7
+     - The monitor's ratio spreads 6.5 % at 10 mA of shunt: the output copy is one 8/1 lvt
+       unit at 1 uA in weak inversion.
+     - minor
+     - Mr and Mout units of 16/8, the detector copy Mu resized against the knee: 4.14 % (30
+       samples at tt). What is left is the sense finger (about 4.2 % alone); 2 % would need
+       about six times its area, that is more sense fingers (whose current bypasses the law)
+       or a rotating sense role, and is not built.
+     - stretch row monitor_ratio_sigma; monitor_ratio at every corner; runs/monitor_attempts.csv.
+
+Review of the under-shunt change
+--------------------------------
+
+The change first proposed for R5-1 and R5-2 (a dead zone through a mirror into FB, and a
+capacitor from VOUT to the integrating node U so that COUT's charging current would count as
+surplus) was given to a fresh reviewer with the specification. The reviewer built a prototype
+(30 pF, a 1 uA sink, mirrors of gain 1) and ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - US-1
+     - The capacitor responds to VOUT - VIN, not to COUT's current: at the chain's start VIN
+       jumps while VOUT stays near 0, U is pushed 0.45 V under VIN, and at fs, 105 C, res and
+       cap high VOUT was 29 mV low at 100 us.
+     - serious
+     - The capacitor was dropped; the dead zone covers power-up.
+     - row powerup_settle.
+   * - US-2
+     - The mirror's PMOS sources on VIN open a path from VIN to FB that bypasses the
+       integrator: the overload loop at ss_cold had -17 degrees and -5.8 dB.
+     - serious
+     - Cascodes on Mn2 (gate on IB_CMP) and on Mp2 (lvt, gate on Mp1's diode node). 16.6 dB
+       at ss_cold with the first Mr; 13.4 dB or more with the final monitor.
+     - rows usp_gain_margin and usp_phase_margin, every corner.
+   * - US-3
+     - At fs_hot Mu worked in triode with U within 40 to 60 mV of VIN, so the knee in
+       regulation rose past the monitor's 10 mA point and the monitor's hold bench found no
+       operating point there.
+     - serious
+     - A narrower injector, so that its threshold, and with it the hold, sits 0.2 V or more
+       under VIN, and an lvt knee reference that does not follow IB_CMP's 39 % rise at
+       fs_hot. Knee in regulation 7.9 to 8.5 mA at fs_hot (hand operating points).
+     - row monitor_hold_stability at every corner (its 10 mA point); usp_knee at tt.
+   * - US-4
+     - With the capacitor U integrates on 69 pF, the overload's entry slows, and VOUT is
+       still settling in the late window (11.4 mV peak to peak at tt).
+     - serious
+     - The capacitor was dropped.
+     - row usp_ripple.
+   * - US-5
+     - Reach at ss_cold, 9 ohm: with a 2 uA sink and gain 1 the injector needs 23.6 uA, U falls
+       to 0.11 V and the held shunt to 3.95 mA.
+     - minor
+     - Mirror gain 2 (1.8 in the circuit); the injector needs 15 uA. Held shunt 7.3 mA or
+       more at every corner.
+     - usploop's held shunt; usp_shunt_floor.
+   * - US-6
+     - A new VOUT port would break the model's monitor deck.
+     - minor
+     - No port was added.
+     - model bench at every corner.
+
+Review of the undershoot output
+-------------------------------
+
+For R5-5 an undershoot output on the power-up clamp (a second difference from its input pair,
+pulling H down when FB falls under VREF) and a leak canceller on its lvt output were given to a
+fresh reviewer with the specification and the prototype's figures. The reviewer ran the
+prototype with 30 to 250 fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - UC-1
+     - The undershoot output's onset (100 nA) sits 5.5 to 8.2 mV under VREF with a sigma of
+       3.0 to 3.5 mV, so its mean plus three sigma lies 1.3 to 3.2 mV over VREF while A1
+       holds FB at -0.3 to +3.1 mV: 4 of 250 samples conduct in regulation at ff_hot.
+     - serious
+     - Not built.
+     - runs/dip_attempts.csv.
+   * - UC-2
+     - A dead zone wide enough to clear mismatch leaves the return dip 53 mV at ss_cold.
+     - serious
+     - Not built.
+     - runs/dip_attempts.csv.
+   * - UC-3
+     - The step up overshoots 52 mV at tt, which the undershoot output does not touch.
+     - serious
+     - Not mended (R5-5).
+     - row ovp_step_vout, pending.
+   * - UC-4
+     - At a partner's reconnection the remaining macro still reads -61 and +59 mV at fs_hot,
+       because the partner's inrush leaves it 10 mA, and A3 alone takes H to 0.11 V.
+     - serious
+     - Not mended (R5-5).
+     - row ovp_open_vout, pending.
+   * - UC-5
+     - The step's VIN peak at ss_cold rose 6 to 18 mV with the prototype.
+     - minor
+     - Not built.
+     - row ovp_step_peak.
+   * - UC-6
+     - The output's own NMOS leaks 25 nA at ff_hot, so an onset read at 100 nA would read
+       leakage.
+     - minor
+     - Not built.
+     - none.
+
+The leak canceller was found sound (net current into H -30 nA with a sigma of 11 nA over 40
+samples at fs_hot, 0.12 mV on VIN) and was built: clamp_onset reads 8.6, 6.9, 9.6 and 9.9 mV
+at mean less three sigma at tt, ss_cold, ff_hot and fs_hot in the review's runs.

@@ -401,3 +401,21 @@ onset lay above VREF at every corner, and with a dead zone wide enough to clear 
 dip was 53 mV at ss_cold. The step up overshoots 52 mV at tt by the same lag, and at a
 partner's reconnection the partner's power-up takes the chain for about 4 us. None of it was
 kept. The attempts are in runs/dip_attempts.csv.
+
+Under-shunt protection's dead-zone mirror
+-----------------------------------------
+The mirror that carries the injector's current past its dead zone into FB first had its PMOS
+copy's cascode gated on AGND. The copy's VSD then still followed VIN, VIN's motion reached FB
+around the integrator, and the overload loop kept only 8.8 dB of gain margin at ss_cold. With
+the lvt cascode's gate on the mirror's diode node it kept 16.6 dB. A mirror without the NMOS
+cascode (its copy at L = 4) kept 12.6 dB, so the cascode stays. A first review prototype
+without either cascode went unstable (-17 degrees at ss_cold, 9 ohm).
+
+Under-shunt knee reference following the bias
+---------------------------------------------
+IB_CMP is 39 % over its typical value at fs_hot (9.98 uA at tt, 13.9 uA there), because the
+constant-gm bias gives a current that rises with temperature over resistance. The knee
+reference, a standard-threshold copy of the comparison diode, followed it to 310 nA and put the
+knee in regulation at 10 mA, the monitor's lowest point. The reference is now a stack of lvt
+devices against the standard diode, whose threshold gap takes most of that rise out (273 nA at
+fs_hot, 247 nA at tt). It over-corrects at fast NMOS, slow PMOS and -40 C (306 nA).
