@@ -20,7 +20,7 @@ from model import tolmir  # noqa: E402
 
 BUILD = ROOT / "build" / "records"
 RUNS = ROOT / "runs"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 SAMPLES = 30
 DRAWS = 1000
 SEED = 1

@@ -39,7 +39,7 @@ DOCUMENT = ROOT / "doc" / "datasheet.rst"
 GDS = ROOT / "build" / "gds" / "tolmir_core.gds"
 CELLS = ROOT / "cells"
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 PARALLEL = 3
 VOFS = 1.25
 RIN_OHM = 4.0
@@ -58,7 +58,7 @@ STEP_DOWN_S = 20e-6
 # plots
 SHARE_SCALE_PCT = 6
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
-COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728", "1.2": "#1f77b4", "1.0": "#ff7f0e"}
+COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728", "fs_hot": "#9467bd", "1.2": "#1f77b4", "1.0": "#ff7f0e"}
 plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 8,
                      "savefig.dpi": DPI, "lines.linewidth": 1.2})
 
@@ -722,7 +722,7 @@ def generated_blocks(stamp, record, specs, pending, results, area, runs):
                      f"{1e6 * model_overhead(run)[1]:.0f}",
                      f"{min(run.figure('k_core', 6)):.2f} to {max(run.figure('k_core', 6)):.2f}"])
     blocks["model"] = (["Model against transistors with the extracted core, 1.2 V with 30 mA load, "
-                        "from the runs model_tt, model_ss_cold and model_ff_hot below. The agreement "
+                        "from the runs model_tt, model_ss_cold, model_ff_hot and model_fs_hot below. The agreement "
                         "limit on VIN is 20 mV either way.", ""]
                        + rst_table(["Corner", "VIN model less transistors at 80, 100, 120 mA (mV)",
                                     "Input resistance, model / transistors (ohm)",

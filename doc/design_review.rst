@@ -327,14 +327,20 @@ voltage loop at ss_cold went from 54.6 to 49.7 degrees. A 3.5 pF feed-forward ca
 divider instead made that margin worse (42.5 degrees). The crossings were then run again on
 the final circuit and are recorded in the crossings record of runs/.
 
-Four skewed corners were added after the review of the finished specification (R4-2) and run
-on the circuit with the protections and the monitor (44 runs, runs/crossings.md). At slow NMOS
-with fast PMOS, 105 C, res and cap low, four rows were missed and are not mended: the static
-output error (-16.8 mV against 15), the voltage and shunt loops (43.1 and 43.8 degrees against
-45) and the overvoltage clamp's current at 1.90 V (3.2 mA against 10 uA). The static error is
-most likely the under-shunt injector's leak into FB, which costs 8.6 mV at ff_hot already. The
-clamp's fast lvt output stage leaks more than its 2 uA dead-zone sink, which is slow NMOS there,
-so the clamp conducts in regulation. The loops' loss was not isolated.
+Four skewed corners were added after the review of the finished specification (R4-2). On the
+circuit with the protections, slow NMOS with fast PMOS at 105 C with res and cap low missed four
+rows (static error, voltage and shunt loops, the overvoltage clamp's current at 1.90 V). That
+corner then joined the lock as fs_hot, and the four misses are R5-1, R5-3 and R5-6 below. Its
+crossing slot now holds the same skew with res and cap high.
+
+``make crossings`` was run again on 2026-12-23 on the final circuit of the protections review,
+with the ovpstep and ovppar benches added: 13 benches at all ten crossing corners, 130 runs
+(runs/crossings.md, schematic with the extracted core). Every row was met at every crossing
+except the two rows of R5-5, which miss at all ten (ovp_step_vout at nine, worst -75.1 mV at slow
+NMOS with fast PMOS and -40 C; ovp_open_vout worst -140.4 mV at ss, -40 C, res and cap high).
+The tightest other figures there are the voltage loop with VIN held (48.3 degrees at ff, -40 C),
+the FVF loop (46.0 degrees at ss, -40 C, res and cap high), the overvoltage step's VIN peak
+(1.982 V at slow NMOS with fast PMOS, 105 C) and the static error (6.2 mV at ss, 105 C).
 
 Found with the datasheet
 ------------------------
@@ -564,7 +570,8 @@ extracted core) unless the CI record is named.
      - ovp_step_peak at 2.0033 V (ss_hot) and 2.0062 V (ff_cold), and 1.9969 V at tt.
      - serious
      - The tap now leads a fast rise by 13 to 21 %, so the clamp comes in about 30 mV
-       earlier. Worst peak 1.9803 V over the locked corners and 1.9830 V over the crossings.
+       earlier. Worst peak 1.9803 V over the locked corners and 1.9817 V over the crossings
+       (runs/crossings.md).
      - row ovp_step_peak, every corner; ovpstep and ovppar in ``make crossings``.
    * - R5-5
      - VOUT dips 40 to 68 mV when the chain steps back from 240 to 100 mA, and the remaining

@@ -39,8 +39,9 @@ charges COUT at up to 120 mV/us, and the loop needs 1.5 to 2 us to turn the shun
 reaches its setting. The clamp covers that gap. It is a current-mode amplifier from FB into H
 that starts to conduct about 14 mV over VREF (2.3 % of the setting) and gives 100 uA some
 30 to 40 mV over it, so the shunt takes the surplus as soon as VOUT passes its setting, until
-A3 takes H over. Behind a 0.5 uA dead zone it is off in regulation. The same block holds G and H low while the chain is
-out: a fifth of a pass unit watches the array's gate drive, and when it can no longer carry
+A3 takes H over. Behind a 0.5 uA dead zone it is off in regulation, and an off copy of its
+lvt output device takes that device's leak back out of H, which at fast PMOS and 105 C would
+otherwise hide the onset. The same block holds G and H low while the chain is out: a fifth of a pass unit watches the array's gate drive, and when it can no longer carry
 4 uA with FB under VREF, G and H are pulled low as at the first power-up. Without this hold the
 returning chain current drags G up through the array's gate capacitance and VIN passes 2 V.
 
@@ -63,19 +64,23 @@ edge finger.
 
 The under-shunt protection (USP) keeps the shunt conducting when the load asks for more than
 the chain leaves. Without it the shunt current falls to zero, VIN falls toward VOUT and a
-parallel macro takes more than its share. An eighth of a Mr unit feeds an integrating node
-against a 240 nA reference, so under a knee of 6 to 8 mA of shunt the node falls and a
-degenerated PMOS injects current from VIN into FB. A1 then sees FB high and lowers VOUT until a
-resistive load takes the chain current less the knee, and VIN stays on the law. VREF is shared by
-every macro on a chip, so it is never pulled. The sensed shunt current carries COUT's charging
-current as well, so the integrator is slow (39 pF, and a 1.5 Mohm, 20 pF low-pass before the
-injector) and its node is held just above the injector's threshold in regulation. It takes
-150 to 200 us to take an overload over, and VIN leaves the law for that long.
+parallel macro takes more than its share. A 5/8 copy of Mr's 16/8 units feeds an integrating
+node U against a reference of about 250 nA, so under a knee of 7 to 8 mA of shunt U falls and a
+degenerated 10/2 PMOS lifts a current out of VIN. A 2.4 uA sink takes the first of it (the
+dead zone, 3.3 uA at fs_hot), and what passes is mirrored twice, the second time by
+standard-threshold PMOS that leak nothing, into FB. A1 then sees FB high and lowers VOUT until a
+resistive load takes the chain current less the knee, and VIN stays on the law. In regulation
+U is held some 100 mV over the injector's threshold, and the injector's few nanoamps end in the
+sink, so FB sees nothing of it (the project row usp_off, the injector's share of VOUT, under
+0.02 mV at every CI corner). VREF is shared by every macro on a chip, so it is never pulled.
+The sensed shunt current carries COUT's charging current as well, so the integrator is slow
+(39 pF, and a 1.5 Mohm, 20 pF low-pass before the injector). It takes 150 to 200 us to take an
+overload over, and VIN leaves the law for that long.
 
 The overvoltage clamp (OVP) is a shunt regulator from VIN to PGND for chain currents above what
 the law allows at 1.95 V (about 175 mA at tt, 147 mA at ff_hot), as when a parallel macro opens.
-A res_high_po divider compares VIN with VREF in a two-stage amplifier that drives a 400 um
-clamp device through a 1:952 mirror. Capacitors across the divider carry VIN's edges to the
+A res_high_po divider compares VIN with VREF in a two-stage amplifier whose standard-threshold
+output stage, behind a 2 uA dead zone, drives a 400 um clamp device through a 1:952 mirror. Capacitors across the divider carry VIN's edges to the
 amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 10 uA at 1.90 V.
 
 ## Ports
@@ -104,8 +109,8 @@ amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 
 | tolmir_clamp | power-up clamp from FB into H, chain-out hold of G and H |
 | tolmir_shunt | also the monitor's sense finger, a 101st finger of M4 |
 | tolmir_mon | monitor: Mr feeding the sense finger, A4 holding its drain at VOUT, output unit with cascode and A5 into IMON |
-| tolmir_usp | under-shunt protection: copy of Mr against a 240 nA knee on an integrating node, held near threshold, low-pass, injector into FB |
-| tolmir_ovp | overvoltage clamp: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier, 400 um clamp from VIN to PGND |
+| tolmir_usp | under-shunt protection: copy of Mr against a 250 nA reference on an integrating node held over the injector's threshold, low-pass, injector behind a 2.4 uA dead zone, standard-threshold mirror into FB |
+| tolmir_ovp | overvoltage clamp: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier with a standard-threshold output stage behind a 2 uA dead zone, 400 um clamp from VIN to PGND |
 
 cells/tolmir.spice holds tolmir_open, which brings out the break pairs (FB, Iref, equaliser, FVF,
 the monitor's hold, the USP's injector, the OVP's tap), and tolmir, which joins each pair. Device sizes come from the gm/ID tables in model/gmid/, which
