@@ -183,9 +183,9 @@ def main():
         compared = [row for row in rows if row[8]]
         lines += ["## Power-up", "",
                   "Power-up from zero chain current with 1 us edges, on the model, at every corner, both outputs, "
-                  "80, 100 and 120 mA and 0, 30 and 60 mA of load (54 cases in records_powerup.csv). "
+                  f"80, 100 and 120 mA and 0, 30 and 60 mA of load ({len(rows)} cases in records_powerup.csv). "
                   "The pass array is in triode with G at AGND until VOUT reaches its setting.", "",
-                  "| Figure | Model, worst of 54 cases | Limit |", "|---|---|---|",
+                  f"| Figure | Model, worst of {len(rows)} cases | Limit |", "|---|---|---|",
                   f"| VOUT overshoot | {overshoot:.2f} % | 10 % |",
                   f"| VIN peak | {vin_peak:.4f} V | 1.95 V |",
                   f"| time to regulate | {slowest:.1f} us | none |", "",

@@ -129,7 +129,7 @@ rows. The core measures 293.0 x 284.5 um (83,363 um2).
 ![tolmir_core](doc/plots/tolmir_core_layout.png)
 
 The straps carry 120 mA. The figures in this paragraph are the layout script's own, printed
-by `make layout` in the CI run of 2026-12-22 from the drawn geometry. The script sizes the
+by `make layout` in the CI run of 2026-12-23 from the drawn geometry. The script sizes the
 straps from the average-current limits that the kit's technology LEF for sky130_fd_sc_hd gives
 at 90 C, halved for 105 C, and stops if any layer or via is over (worst met4 2.23 mA/um against
 3.4). The extraction holds capacitance only, so no simulation sees the strap resistance. The
@@ -146,7 +146,7 @@ cell's extracted key. In a hand run of the core bench at tt, one run took 460 s 
 extraction and 0.66 s on the merged one, with the same six copy ratios. The merged device keeps
 one finger's junction areas, so the array's edge junctions are slightly under-counted.
 
-signoff/core.toml judges the core alone at the three corners: DRC (KLayout and Magic), LVS
+signoff/core.toml judges the core alone at the four corners: DRC (KLayout and Magic), LVS
 (netgen), extraction, and the copy ratio I_pass/I_sense from benches/core.sp, with G driven
 through 10 kohm, VIN fed by a current, the equaliser closed and ISNS loaded by the comparison
 diode, at 80, 100 and 120 mA and both output voltages.
@@ -183,20 +183,19 @@ each block bench what the earlier ones measured. The decks are in benches/model/
 | Parameter | Block bench | tt |
 |---|---|---|
 | k at 80, 100, 120 mA, both outputs | core, G trimmed to the law's VIN, comparison diode on ISNS | 999.99 to 1000.03 |
-| R3, V_os, m against VIN | tolmir_r3 with its sink devices' current | 4000.3 ohm, -0.56 mV, 1.0003 |
-| dI against the shunt current | tolmir_shunt and the clamp, sense current swept | -0.27 uA at 70 mA |
-| I_q | bias outputs into diodes, each block's VIN current | 307 uA |
-| A1's transfer and input noise | tolmir_ea at the VIN of each current | 1.26 mV at 100 mA, 17.3 nV/rtHz |
+| R3, V_os, m against VIN | tolmir_r3 with its sink devices' current | 4000.3 ohm, -0.59 mV, 1.0003 |
+| dI against the shunt current | tolmir_shunt and the clamp, sense current swept | -0.26 uA at 70 mA |
+| I_q | bias outputs into diodes, each block's VIN current | 346 uA |
+| A1's transfer and input noise | tolmir_ea at the VIN of each current | 1.29 mV at 100 mA, 17.2 nV/rtHz |
 | beta, divider resistance | tolmir_div, both settings | 0.5 and 0.6 |
 | pass array I(VSG, VSD) | core with G at AGND, DC sweep | EKV fit, 4.2 % rms |
-| A1's delay, clamp onset, shunt turn-on | tolmir_ea transient, clamp sweep, shunt transients | 1.94 us, 23.6 mV, 0.05 to 0.84 us |
-| N_s, the monitor's quiescent draw, the USP knee | tolmir_shunt, tolmir_mon and tolmir_usp with H swept | 98.95, 32.1 uA, 6.61 mA |
-| I_ovp(VIN) | tolmir_ovp, VIN swept from 1.80 to 2.05 V | 1 mA at 1.917 V, 6.4 uA of draw |
+| A1's delay, clamp onset, shunt turn-on | tolmir_ea transient, clamp sweep, shunt transients | 2.25 us, 23.6 mV, 0.05 to 1.06 us |
+| N_s, the monitor's quiescent draw, the USP knee | tolmir_shunt, tolmir_mon and tolmir_usp with H swept | 99.10, 32.4 uA, 6.96 mA |
+| I_ovp(VIN) | tolmir_ovp, VIN swept from 1.80 to 2.05 V | 1 mA at 1.920 V, 6.1 uA of draw |
 
-The tt column is from a hand run of the model bench (`signoff sim signoff/tolmir.toml model
---corner tt`) on 2026-12-22 at 17:00 UTC, on the circuit with the protections and the monitor
-(I_q 346 uA there includes the new blocks' draw; the other parameters moved by under 0.1 mV or
-0.1 % from the run before them). The bench then runs the whole macro at 80, 100 and 120 mA
+The tt column is from the model bench's run at tt in `make records` on 2026-12-23 (run
+model_tt of runs/records.md), on the circuit of the CI record above. I_q includes the draw of
+the monitor, the USP and the OVP. The bench then runs the whole macro at 80, 100 and 120 mA
 (1.2 V, 30 mA load) and prints vin_err_mv, the model's VIN less the transistors', for the locked
 row model_agreement, and k_core for the project row model_k (990 to 1010). It prints the model's
 and the macro's output error, input resistance and noise beside them, and the same VIN
@@ -206,7 +205,7 @@ comparison at 160, 200 and 240 mA, where the clamp holds VIN (clamped_vin_err_mv
 `make records` runs the long records on the model (runs/records.md): the parameters at each
 corner, their spread over 30 fixed-seed samples of the model bench at tt, a thousand mismatch
 draws of two macros sharing 200 mA against the share bench's own 30 samples, and power-up over
-80 to 120 mA, 0 to 60 mA of load, both outputs and the three corners, against the power-up cases
+80 to 120 mA, 0 to 60 mA of load, both outputs and the four corners, against the power-up cases
 of the CI record. `make ramp` runs a 0 to 200 mA ramp over 200 us into a 1.2 V macro with 50 mA
 and a 1.0 V macro with 10 mA on transistors with the extracted core at tt (runs/ramp.md).
 `make datasheet` runs the datasheet's benches and rewrites doc/datasheet.rst's tables and the
@@ -214,12 +213,14 @@ plots in doc/plots/.
 
 ## Results
 
-The figures below are from the signoff run of the CI check on a clean clone on 2026-12-22
-(18:12 UTC, commit 3ed5e4b), recorded in runs/signoff-2026-12-22-table.md (values in
-runs/signoff-2026-12-22-values.csv) and runs/core-2026-12-22-verdict.txt. The core's
-configuration passed whole (SIGNOFF PASS). The macro's did not: 46 of its 47 rows were met at
-every corner, and two items failed, as described below the table. Corners are tt (25 C),
-ss_cold (-40 C, res and cap low) and ff_hot (105 C, res and cap high). Every bench of the macro
+The figures below are from the signoff run of the CI check on a clean clone on 2026-12-23
+(03:45 to 04:13 UTC, commit 685f81d), recorded in runs/signoff-2026-12-23-table.md (values in
+runs/signoff-2026-12-23-values.csv, verdict in runs/signoff-2026-12-23-verdict.txt) and
+runs/core-2026-12-23-verdict.txt. The core's configuration passed whole (SIGNOFF PASS). The
+macro's gave SIGNOFF OPEN: 49 of its 51 rows were met at every corner and both planted faults
+were caught, and the two rows missed are on signoff/pending with their attempts (below the
+table). Corners are tt (25 C), ss_cold (-40 C, res and cap low), ff_hot (105 C, res and cap
+high) and fs_hot (slow NMOS with fast PMOS, 105 C, res and cap low). Every bench of the macro
 simulates the drawn core from its merged extraction (capacitance only) and the nine other blocks
 from their schematics, with junction areas. signoff's table calls these figures "on the
 schematic", because those nine blocks are not drawn; the netlists of the same run show the
@@ -229,132 +230,128 @@ whole macro on transistors.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| output error after power-up, tt | within 15 mV | 3.21 mV | tt | met |
+| output error after power-up, tt | within 15 mV | 3.24 mV | tt | met |
 | output error after power-up | within 15 mV | 6.26 mV | ss_cold | met |
-| input window | 1.45 to 1.90 V | 1.484 / 1.854 V | ss_cold / ff_hot | met |
-| static output error, 0 to 60 mA | within 15 mV | -8.57 mV | ff_hot | met |
+| input window | 1.45 to 1.90 V | 1.484 / 1.853 V | ss_cold / ff_hot | met |
+| static output error, 0 to 60 mA | within 15 mV | 6.27 mV | ss_cold | met |
 | static error under mismatch, sigma | reported | 2.20 mV | tt, 30 samples | stretch |
-| sharing, two macros fed 200 mA | 97 to 103 mA | 99.89 mA | ss_cold | met |
-| sharing under mismatch, sigma | at most 2 % | 0.84 % | tt, 30 samples | met |
-| voltage loop phase margin | at least 45 deg | 50.1 deg | ss_cold | met |
-| shunt loop phase margin | at least 45 deg | 51.5 deg | ss_cold | met |
-| equaliser loop phase margin | at least 45 deg | 53.4 deg | ss_cold | met |
-| FVF loop phase margin | at least 45 deg | 50.9 deg | ff_hot | met |
-| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 7.79 mV | ff_hot | met |
-| overhead at 100 mA | at most 600 uA | 567 uA | tt | met |
+| sharing, two macros fed 200 mA | 97 to 103 mA | 99.45 mA | fs_hot | met |
+| sharing under mismatch, sigma | at most 2 % | 1.13 % | tt, 30 samples | met |
+| voltage loop phase margin | at least 45 deg | 50.3 deg | fs_hot | met |
+| shunt loop phase margin | at least 45 deg | 50.7 deg | fs_hot | met |
+| equaliser loop phase margin | at least 45 deg | 48.2 deg | fs_hot | met |
+| FVF loop phase margin | at least 45 deg | 55.3 deg | ff_hot | met |
+| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 9.12 mV | fs_hot | met |
+| overhead at 100 mA | at most 600 uA | 568 uA | tt | met |
 | bias start-up | 90 to 110 % | 100 % | every corner | met |
-| output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 66.1 nV/rtHz | ff_hot | stretch, met |
-| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.35 mV | ff_hot | met |
-| VIN peak at power-up (project) | at most 1.95 V | 1.854 V | ff_hot | met |
-| VOUT overshoot at power-up (project) | at most 10 % | 7.94 % | ff_hot | met |
+| output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 66.5 nV/rtHz | ff_hot | stretch, met |
+| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.37 mV | fs_hot | met |
+| VIN peak at power-up (project) | at most 1.95 V | 1.853 V | ff_hot | met |
+| VOUT overshoot at power-up (project) | at most 10 % | 8.20 % | ff_hot | met |
 | power-up at 120 mA and 80 mA, 5 us outage, VIN peak (project) | at most 1.95 V | 1.842 V | ff_hot | met |
-| the same cases, VOUT overshoot (project) | at most 10 % | 8.84 % | ff_hot | met |
-| the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0.52 mV | ff_hot | met |
+| the same cases, VOUT overshoot (project) | at most 10 % | 9.04 % | ff_hot | met |
+| the same cases, VOUT from 100 us to the end (project) | within 15 mV | 6.24 mV | ss_cold | met |
+| the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0.0001 mV | ff_hot | met |
 | clamp onset over VREF, mean less 3 sigma (project) | at least 4 mV | 6.93 mV | ss_cold, 30 samples | met |
-| VIN through load steps (project) | 1.45 to 1.90 V | 1.477 / 1.858 V | ss_cold / ff_hot | met |
-| voltage loop with VIN held (project) | at least 45 deg | 53.0 deg | ff_hot | met |
-| two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.64 mV, 0.18 mV | ss_cold / ff_hot | met |
+| VIN through load steps (project) | 1.45 to 1.90 V | 1.476 / 1.860 V | ss_cold / ff_hot | met |
+| voltage loop with VIN held (project) | at least 45 deg | 53.4 deg | ff_hot | met |
+| two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.64 mV, 0.008 mV | ss_cold / ff_hot | met |
 | saturation margin of the tightest devices (project) | at least 50 mV | 69.2 mV | ss_cold | met |
-| model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.9 / 1000.1 | ff_hot / ss_cold | met |
-| monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -1.13 % | ff_hot | met |
-| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 6.5 % | tt, 30 samples | stretch |
-| monitor hold loop phase margin (project) | at least 45 deg | 78.4 deg | ss_cold | met |
-| under-shunt loop in overload, phase margin (project) | at least 45 deg | 67.5 deg | ff_hot | met |
-| the same, gain margin (project) | at least 10 dB | 17.1 dB | ss_cold | met |
-| overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -1.94 mV | ss_cold | met |
-| shunt current held in that overload (project) | at least 4 mA | 6.37 mA | ss_cold | met |
-| two macros fed 200 mA, one overloaded to 130 mA (project) | 97 to 103 mA | 99.77 mA | ss_cold | met |
-| output error back in range (project) | within 15 mV | -6.44 mV | ff_hot | met |
-| overshoot on the return to range (project) | at most 10 % | 0.53 % | ss_cold | met |
-| VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.89 mV | ff_hot | met |
-| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | not measured | tt, 30 samples | failed, see below |
-| overvoltage clamp's current at VIN = 1.90 V (project) | at most 10 uA | 9.42 uA | ff_hot | met |
-| clamp onset at the tap, sigma (project) | at most 2 mV | 1.37 mV | tt, 30 samples | met |
-| VIN at 10 uA of clamp current, mean less 3 sigma (project) | at least 1.90 V | 1.904 V | tt, 30 samples | met |
-| VIN at 70 mA of clamp current, mean plus 3 sigma (project) | at most 1.95 V | 1.944 V | tt, 30 samples | met |
-| VIN at 240 mA steady, both outputs (project) | at most 1.95 V | 1.937 V | ff_hot | met |
-| VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.997 V | tt | met |
-| one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.978 / 1.930 V | ff_hot | met |
-| share 70 us after the reconnection (project) | within 3 % | -0.26 % | ss_cold | met |
-| overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 87.9 deg | ss_cold | met |
-| core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.83 | ff_hot | met |
+| model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.7 / 1000.1 | fs_hot / ss_cold | met |
+| monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -0.68 % | ff_hot | met |
+| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 4.44 % | tt, 30 samples | stretch |
+| monitor hold loop phase margin (project) | at least 45 deg | 60.8 deg | ss_cold | met |
+| under-shunt injector's current into FB in regulation, share of VOUT (project) | within 1 mV | 0.016 mV | ff_hot | met |
+| under-shunt loop in overload, phase margin (project) | at least 45 deg | 58.9 deg | ff_hot | met |
+| the same, gain margin (project) | at least 10 dB | 13.4 dB | fs_hot | met |
+| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | 6.16 / 8.17 mA | tt, 30 samples | met |
+| overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -4.81 mV | fs_hot | met |
+| shunt current held in that overload (project) | at least 4 mA | 6.89 mA | ff_hot | met |
+| two macros fed 200 mA, one overloaded to 130 mA (project) | 97 to 103 mA | 99.19 mA | fs_hot | met |
+| output error back in range (project) | within 15 mV | 6.25 mV | ss_cold | met |
+| overshoot on the return to range (project) | at most 10 % | 0.55 % | ss_cold | met |
+| VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.12 mV | ff_hot | met |
+| overvoltage clamp's current at VIN = 1.90 V (project) | at most 10 uA | 7.12 uA | ff_hot | met |
+| clamp onset at the tap, sigma (project) | at most 2 mV | 1.12 mV | tt, 30 samples | met |
+| VIN at 10 uA of clamp current, mean less 3 sigma (project) | at least 1.90 V | 1.910 V | tt, ff_hot and fs_hot, 30 samples each | met |
+| VIN at 70 mA of clamp current, mean plus 3 sigma (project) | at most 1.95 V | 1.938 V | tt, 30 samples | met |
+| VIN at 240 mA steady, both outputs (project) | at most 1.95 V | 1.930 V | ff_hot | met |
+| VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.980 V | ff_hot | met |
+| VOUT through that step and back (project) | within 50 mV | -71.7 mV | ss_cold | missed, pending |
+| one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.966 / 1.927 V | ff_hot | met |
+| the remaining macro's VOUT through the disconnection and reconnection (project) | within 50 mV | -114.2 mV | ff_hot | missed, pending |
+| share 70 us after the reconnection (project) | within 3 % | -0.30 % | fs_hot | met |
+| overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 61.4 deg | tt | met |
+| core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.82 | fs_hot | met |
 
-A second CI run on a clean clone (2026-12-22, 18:42 UTC, commit 67f0c49, with the two items
-below mended) passed whole: core SIGNOFF PASS, macro SIGNOFF PASS with 47 of 47 rows and both
-faults caught, 1310 s of wall time. Its figures are in its own log only; the record in runs/ is
-the first run's.
-
-Two items failed in the first run, and both were mended in the commit after it. The knee's mismatch
-row took the usploop bench's shunt current, which the bench prints at four points, and a
-sampled row needs one figure a sample, so the bench now prints knee_ma once (the 1.2 V macro
-into 12 ohm). The planted fault sense_length was not caught, because with the sense unit at
-L = 0.9 um the model bench's secant trim of the whole macro missed at ff_hot and the bench gave
-no figures. The macro is now trimmed by bisection at every current.
+The two rows missed are the output's deviation when the chain current changes faster than the
+voltage loop can follow. When the chain steps back from 240 to 100 mA in 1 us, the pass current
+follows at once, but VIN reaches the law's value only as fast as A1 moves G, and for about a
+microsecond the comparison holds the shunt at its 240 mA level, so COUT supplies the difference
+(-71.7 mV at ss_cold, -37.1 mV at best over the cases; only ff_hot meets 50 mV). At a partner's
+reconnection the partner powers up in triode and takes 170 to 190 mA of the chain for about
+4 us, so the remaining macro's pass current falls under its load (-83.9 to -114.2 mV over the
+corners). Three attempts are recorded in runs/dip_attempts.csv (compensation, a capacitor from
+VIN to H, and an undershoot output on the power-up clamp, reviewed before it was built and not
+kept). Each figure would need a new loop, G following the chain faster than the voltage loop
+allows, or the partner's inrush held to its law during power-up, so both rows stay on
+signoff/pending with their best figures.
 
 The core's own configuration passes whole in the same run (SIGNOFF PASS): DRC in KLayout and
-Magic, LVS, extraction, the copy ratio (999.83 to 1000.1 over the three corners) and both
+Magic, LVS, extraction, the copy ratio (999.82 to 1000.08 over the four corners) and both
 planted faults, an equaliser with its inputs swapped in the schematic and the layout alike
 (caught by the copy ratio) and the sense drain joined to the array's drain (caught by LVS).
-The macro's configuration holds two more faults. One is the sense unit drawn with L = 0.9 um in
-the schematic and the layout alike, which LVS cannot see, where the model bench's k falls to
-867 to 891 and the project row model_k should catch it at every corner; in the run above its
-model bench gave no figures at ff_hot, as described under the table. The other is the
-overvoltage clamp's divider with its ends swapped (tests/faults/ovp_divider.patch), which the
-row ovp_off caught at every corner in that run: the cell alone draws 141.7 mA at 1.90 V at tt
-(a hand run of the ovp bench on a patched copy gave that figure too).
-The core's area is 83,363 um2 (tolmir_core.area_um2).
+The macro's configuration holds two more faults, both caught in that run at every corner. One
+is the sense unit drawn with L = 0.9 um in the schematic and the layout alike, which LVS cannot
+see and the model bench's k (row model_k) catches. The other is the overvoltage clamp's divider
+with its ends swapped (tests/faults/ovp_divider.patch), caught by the row ovp_off. The core's
+area is 83,363 um2 (tolmir_core.area_um2).
 
-Inner figures printed by the benches in the same run: G at each chain plateau spans 0.16 V
+Inner figures printed by the chain bench in the same run: G at each chain plateau spans 0.16 V
 (ss_cold, 80 mA) to 0.64 V (ff_hot, 120 mA), the equaliser residual (sense drain minus VOUT)
-stays within 1.6 mV, and X - VOFS within 0.8 mV. VIN meets the law with the nominal 4 ohm
-within 2.0 mV at tt. At ss_cold and ff_hot it is 63 to 108 mV away, as it should be, because
-the law follows R3's own spread (3.2 to 4.9 kohm). The input resistance, the slope of VIN
-against the input current at 80, 100 and 120 mA, is 4.02 ohm at tt, 3.23 ohm at ss_cold and
-4.95 ohm at ff_hot, which is R3/k at each corner.
+stays within 1.7 mV, and X - VOFS within 1.3 mV. VIN meets the law with the nominal 4 ohm
+within 5.1 mV at tt. The monitor's sense finger, whose current bypasses the law, moves VIN by
+I_shunt/100 times 4 ohm (2.8 mV at 70 mA of shunt). At the other corners it is 40 to 104 mV away, as it should be, because the law follows R3's own
+spread (3.2 to 4.9 kohm). The input resistance, the slope of VIN against the input current at
+80, 100 and 120 mA (static bench), is 3.98 ohm at tt, 3.20 ohm at ss_cold, 4.90 ohm at ff_hot
+and 3.61 ohm at fs_hot, which is R3/k at each corner.
 
-`make crossings` first ran each block's shortest bench at six corners that the ranges allow
-besides the three of CI (ss at 105 C, ff at -40 C, tt at -40 C and at 105 C, ss at -40 C with
-res and cap high, ff at 105 C with res and cap low), and all 48 runs met every row. That record
-is runs/crossings.md as of commit fa7a793, on the circuit before the mult repair and the
-protections, and those six corners were not run again. Four skewed corners were added (slow
-NMOS with fast PMOS and the reverse, at -40 C and 105 C, res and cap low) and ran on the
-circuit as it stands, 44 runs on 2026-12-22 (runs/crossings.md, `make crossings
-CORNERS_RUN=...`). Three of them met every row, including the saturation margin that the
-skewed corners had failed before. At slow NMOS with fast PMOS and 105 C four rows were missed,
-and they are not mended:
+`make crossings` ran each block's shortest bench, ovpstep and ovppar among them (13 benches),
+at the ten crossing corners on 2026-12-23 (130 runs, runs/crossings.md, schematic with the
+extracted core): ss and ff at the far temperatures, tt at -40 C and 105 C, ss at -40 C with res
+and cap high, ff at 105 C with res and cap low, and the two skews at both temperatures. Every
+row was met at every crossing except the two pending rows above (ovp_step_vout missed at nine
+crossings, worst -75.1 mV at slow NMOS with fast PMOS and -40 C; ovp_open_vout at all ten, worst
+-140.4 mV at ss, -40 C, res and cap high). The tightest met figures there are the voltage loop
+with VIN held (48.3 deg at ff, -40 C), the FVF loop (46.0 deg at ss, -40 C, res and cap high),
+the VIN peak of the overvoltage step (1.982 V at slow NMOS with fast PMOS, 105 C) and the
+static error (6.2 mV at ss, 105 C).
 
-| Row | Limit | Figure | Likely cause |
-|---|---|---|---|
-| static output error | within 15 mV | -16.8 mV | the USP's lvt injector leaking into FB, which already costs 8.6 mV at ff_hot |
-| voltage loop phase margin | at least 45 deg | 43.1 deg | not isolated; the same loops read 46.1 and 46.4 deg at the reverse skew and 105 C |
-| shunt loop phase margin | at least 45 deg | 43.8 deg | as above |
-| overvoltage clamp's current at 1.90 V | at most 10 uA | 3.2 mA | the fast lvt output stage leaks past the 2 uA dead-zone sink of the slow NMOS, so the clamp conducts |
+The model agrees with the transistors within 0.37 mV on VIN at every corner (row
+model_agreement above), and within 3.0 mV from 160 to 240 mA, where the overvoltage clamp holds
+VIN (model bench in `make records` on 2026-12-23, runs model_tt to model_fs_hot; the 3.0 mV is
+fs_hot at 160 mA, where the clamp's onset meets the law). The long records of the same run
+(runs/records.md) give a share sigma of 0.91 % over 1,000 mismatch draws of two macros at tt,
+against 1.12 % from the share bench's own 30 samples, so the model reads the spread about a
+fifth low. It draws each parameter independently with the sigma that 30 samples of the model
+bench showed, so both figures rest on 30 samples, whose sigma is uncertain by about 13 % each,
+and it leaves out the overhead's spread. Power-up on the model over 72 cases (four corners, both
+outputs, 80 to 120 mA, 0 to 60 mA of load) gives at most 5.88 % of overshoot and 1.835 V at
+VIN, and reads the overshoot 0.4 to 3.2 points under the transistors of the same cases of the
+CI record, most at ff_hot, so the transistor figures stand for the margin. `make ramp` on
+2026-12-23 (runs/ramp.md, transistors with the extracted core at tt) keeps the two macros within
+0.04 % of an even share from 160 to 200 mA. Its largest imbalance, 90 %, lies below the
+operating range at 78 mA, where the 1.0 V macro has reached its setting while VIN is still under
+VOFS and the 1.2 V macro takes the rest.
 
-The model agrees with the transistors within 0.35 mV on VIN at every corner (row
-model_agreement above), and within 0.7 mV from 160 to 240 mA, where the overvoltage clamp holds
-VIN (model bench, hand runs at tt and ss_cold). Its long records and the ramp below were made
-on 2026-12-22 before the mult repair and the protections, and were not run again on the
-circuit as it stands. Its long records, from `make records` on 2026-12-22 (runs/records.md),
-give a share sigma of 1.10 % over 1,000 mismatch draws of two macros at tt, against 1.37 % from
-the share bench's own 30 samples, so the model reads the spread about a fifth low. It draws
-each parameter independently with the sigma that 30 samples of the model bench showed, so both
-figures rest on 30 samples, whose sigma is uncertain by about 13 % each, and it leaves out the
-overhead's spread. Power-up on the
-model over 54 cases gives at most 5.67 % of overshoot and 1.840 V at VIN, and reads the
-overshoot 0.3 to 3.3 points under the transistors of the same cases, most at ff_hot, so the
-transistor figures stand for the margin. `make ramp` (runs/ramp.md, transistors with the
-extracted core at tt) keeps the two macros within 0.29 % of an even share from 160 to 200 mA.
-Its largest imbalance, 92 %, lies below the operating range at 77 mA, where the 1.0 V macro
-has reached its setting while VIN is still under VOFS and the 1.2 V macro takes the rest.
+In the CI run above, with the machine's 8 cores to itself, the core's configuration took about
+4 minutes (its two faults 151 s) and the macro's rows 907 s, with its faults 244 s, 1485 s in
+all with the drawn core and pytest. The benches simulate 15 core devices in place of the 2,435
+that Magic extracts flat. Each CI log prints its own wall time on its last line.
 
-In the CI run above, on 8 cores shared with `make datasheet` and the crossings, the core's
-configuration took about 5 minutes (its two faults 150 s) and the macro's rows 1163 s, with its
-faults 208 s, some 30 minutes in all. The benches simulate 15 core devices in place of the 2,435
-that Magic extracts flat. The power-up bench now runs to 200 us and took 4.4 minutes at ff_hot
-in a hand run. Each CI log prints its own wall time on its last line.
-
-signoff/pending is empty. Every row of the specification and every project row is met at
-every corner in the second CI run; the model, its records, the ramp and the datasheet are built.
+signoff/pending holds the two rows of the output's deviation above, each with its attempts and
+figures, and the monitor's spread against its 2 % aim (4.44 % over 30 samples, stretch row
+monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt.
 
 ## Design review
 
@@ -371,6 +368,9 @@ and the row, run or test that covers it.
 | DS-1 | the datasheet's loop plot | the phase-margin rows and the large-signal benches; no change was made |
 | R4-1 to R4-3 | the finished specification, from a clean clone, at four skewed corners and in the kit's model text | `make mult-check` (runs/mult.md), saturation_margin and the skewed crossing corners, the ripple rows of the usp and powerup benches |
 | OV-1 to OV-7 | the protections and the monitor, before they were built | the monitor, USP and OVP rows at every corner and their mismatch rows |
+| R5-1 to R5-7 | the protections at corners beyond CI's, fs_hot among them | rows usp_off, powerup_settle, ovp_off and ovp_off_mismatch at three corners, ovp_step_vout and ovp_open_vout (pending), the loop rows at fs_hot, the crossings with ovpstep and ovppar; runs/loop_attempts.csv, runs/monitor_attempts.csv, runs/dip_attempts.csv |
+| US-1 to US-6 | the under-shunt change for R5-1 and R5-2, before it was built | static_error and usp_off at every corner, powerup_settle, the usp rows |
+| UC-1 to UC-6 | an undershoot output on the power-up clamp, before it was built | not built (third attempt of R5-5); the leak canceller it came with is built and covered by clamp_onset at four corners |
 
 ## Using it
 
