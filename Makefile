@@ -27,11 +27,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; the last line is the verdict
+# The drawn blocks' configurations are mostly single-threaded DRC, LVS and extraction, so they
+# run side by side, each into its own log, before the macro's, which fills every core.
+BLOCK_CONFIGS := $(filter-out signoff/tolmir.toml,$(CONFIGS))
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "== $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs; status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+	  jobs="$$jobs $$!:$$config"; \
+	done; \
+	for job in $$jobs; do \
+	  config=$${job#*:}; wait $${job%%:*} || status=1; \
+	  echo "== $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	if [ $$status -ne 0 ]; then exit 1; fi; \
+	echo "== signoff/tolmir.toml"; \
+	$(SIGNOFF) run signoff/tolmir.toml
 
 # drawn core: GDS and strap report, then the extraction with merged parallel
 # devices that the benches simulate; both are moved into place whole, because
