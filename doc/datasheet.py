@@ -36,7 +36,9 @@ RECORDS = ROOT / "runs"
 OUT = ROOT / "build" / "datasheet"
 PLOTS = ROOT / "doc" / "plots"
 DOCUMENT = ROOT / "doc" / "datasheet.rst"
-GDS = ROOT / "build" / "gds" / "tolmir_core.gds"
+GDS = ROOT / "build" / "gds"
+# drawn cells, each measured from its GDS; the rest is estimated from the cells' devices
+DRAWN = ("tolmir_core", "tolmir_m4", "tolmir_r3_array", "tolmir_ovp_clamp")
 CELLS = ROOT / "cells"
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
@@ -310,22 +312,24 @@ def device_areas(path):
     return areas, counts
 
 
-def core_area():
-    if not GDS.is_file():
-        raise DatasheetError(f"{shown(GDS)} is missing, run make layout first")
-    library = gdstk.read_gds(str(GDS))
+def drawn_size(cell):
+    path = GDS / f"{cell}.gds"
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)} is missing, run make layout first")
+    library = gdstk.read_gds(str(path))
     tops = library.top_level()
     if len(tops) != 1:
-        raise DatasheetError(f"{shown(GDS)}: {len(tops)} top cells")
+        raise DatasheetError(f"{shown(path)}: {len(tops)} top cells")
     box = tops[0].bounding_box()
     if box is None:
-        raise DatasheetError(f"{shown(GDS)}: the top cell is empty")
+        raise DatasheetError(f"{shown(path)}: the top cell is empty")
     (x0, y0), (x1, y1) = box
     return x1 - x0, y1 - y0
 
 
 def area_estimate():
-    width, height = core_area()
+    sizes = {cell: drawn_size(cell) for cell in DRAWN}
+    width, height = sizes["tolmir_core"]
     drawn = width * height
     blocks = []
     for name in ("tolmir_bias", "tolmir_ea", "tolmir_shunt", "tolmir_r3", "tolmir_div", "tolmir_clamp",
@@ -334,9 +338,9 @@ def area_estimate():
         estimate = FACTOR_FET * areas["fet"] + FACTOR_RES * areas["res"] + FACTOR_MIM * areas["mim"]
         blocks.append((name, areas, counts, estimate))
     core_devices, _ = device_areas(CELLS / "tolmir_core.spice")
-    return {"width": width, "height": height, "drawn": drawn, "blocks": blocks,
+    return {"width": width, "height": height, "drawn": drawn, "blocks": blocks, "sizes": sizes,
             "core_devices": sum(core_devices.values()),
-            "macro": drawn + sum(block[3] for block in blocks)}
+            "macro": sum(w * h for w, h in sizes.values()) + sum(block[3] for block in blocks)}
 
 
 # plots
@@ -743,7 +747,7 @@ def generated_blocks(stamp, record, specs, pending, results, area, runs):
          ["limit", "at most 600 uA", "the tolmir specification, section Binding rows"]])
 
     # area
-    rows = [["tolmir_core", "drawn", "", "", f"{area['drawn']:,.0f}"]]
+    rows = [[cell, f"drawn, {w:.1f} x {h:.1f} um", "", "", f"{w * h:,.0f}"] for cell, (w, h) in area["sizes"].items()]
     for name, areas, counts, estimate in area["blocks"]:
         rows.append([name, f"{areas['fet']:,.0f} ({counts['fet']})", f"{areas['res']:,.0f} ({counts['res']})",
                      f"{areas['mim']:,.0f} ({counts['mim']})", f"{estimate:,.0f}"])
@@ -756,7 +760,9 @@ def generated_blocks(stamp, record, specs, pending, results, area, runs):
                        f"applies the factors {FACTOR_FET:g} (transistors), {FACTOR_RES:g} (resistors) "
                        f"and {FACTOR_MIM:g} (MIM). The drawn core is "
                        f"{area['drawn'] / area['core_devices']:.2f} times the device area of its own "
-                       "schematic, and its drawn area includes the dummy ring.", ""]
+                       "schematic, and its drawn area includes the dummy ring. The other drawn cells are "
+                       "measured from their own GDS in the same way, and the blocks that hold them are "
+                       "estimated from their remaining devices.", ""]
                       + rst_table(["Block", "Transistors (um2)", "Resistors (um2)", "MIM (um2)",
                                    "Estimate (um2)"], rows))
 
@@ -812,9 +818,10 @@ def main(argv=None):
         simulate(list(runs.values()), args.reuse)
 
         PLOTS.mkdir(parents=True, exist_ok=True)
-        layout_png = PLOTS / "tolmir_core_layout.png"
-        if not layout_png.is_file():
-            raise DatasheetError(f"{shown(layout_png)} is missing, run make plot first")
+        for cell in DRAWN:
+            layout_png = PLOTS / f"{cell}_layout.png"
+            if not layout_png.is_file():
+                raise DatasheetError(f"{shown(layout_png)} is missing, run make plot first")
 
         model_runs = {corner: runs[f"model_{corner}"] for corner in CORNERS}
         errors = plot_input(model_runs)
@@ -853,7 +860,8 @@ def main(argv=None):
              transistors, "powerup_tt"],
             ["noise", f"{noise_10k:.1f} nV/rtHz at 10 kHz, model {noise_model:.1f}", f"{transistors}; model",
              "noise_tt, model_tt"],
-            ["layout", f"{area['width']:.1f} x {area['height']:.1f} um", "drawn core (GDS)", "make layout"],
+            *[["layout", f"{cell}, {w:.1f} x {h:.1f} um", "drawn cell (GDS)", "make layout"]
+              for cell, (w, h) in area["sizes"].items()],
         ]
         blocks = generated_blocks(stamp, record, specs, pending_rows(),
                                   {"values": values, "curves": curves}, area, runs)
