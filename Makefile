@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet mult-check clean
+.PHONY: all setup sim test pytest signoff tables layout layout-tolmir_ovp_clamp plot crossings ramp records datasheet mult-check clean
 
 all: test
 
@@ -38,7 +38,7 @@ signoff:
 # benches of other targets may be reading them
 # Every merged device gets mult equal to its M, because the kit scales its
 # mismatch by mult alone and the array's 2000 fingers would draw one finger's.
-layout:
+layout: layout-tolmir_ovp_clamp
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
 	rm -f build/layout/tolmir_core.partial.spice
@@ -47,6 +47,22 @@ layout:
 	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_core.partial.spice
 	test -s build/layout/tolmir_core.partial.spice
 	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
+
+# overvoltage clamp and its replica: GDS and strap report, then the merged extraction and the LEF,
+# each moved into place whole
+layout-tolmir_ovp_clamp:
+	$(PYTHON) layout/tolmir_ovp_clamp.py
+	mkdir -p build/layout build/lef
+	rm -f build/layout/tolmir_ovp_clamp.partial.spice build/lef/tolmir_ovp_clamp.partial.lef
+	cd build/layout && GDS=../gds/tolmir_ovp_clamp.gds OUT=tolmir_ovp_clamp.partial.spice \
+	  LEF=../lef/tolmir_ovp_clamp.partial.lef $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tolmir_ovp_clamp.tcl \
+	  > tolmir_ovp_clamp.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_ovp_clamp.partial.spice
+	test -s build/layout/tolmir_ovp_clamp.partial.spice
+	test -s build/lef/tolmir_ovp_clamp.partial.lef
+	mv build/layout/tolmir_ovp_clamp.partial.spice build/layout/tolmir_ovp_clamp.spice
+	mv build/lef/tolmir_ovp_clamp.partial.lef build/lef/tolmir_ovp_clamp.lef
 
 # picture of the drawn core for the documents
 plot: layout

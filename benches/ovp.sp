@@ -12,7 +12,8 @@ vbsup bsup 0 1.9
 ib bsup ibcmp 10u
 xcmp_ref ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xovp vin 0 0 vref tap tap ibcmp tolmir_ovp
+xovp vin 0 vref tap tap ibcmp cg tolmir_ovp
+xovp_clamp vin cg 0 tolmir_ovp_clamp
 
 .control
 dc vin 1.8 2.0 0.5m

@@ -37,7 +37,7 @@ cout3 vout3 esr3 1u
 resr3 esr3 0 0.1
 
 .save v(vin1) v(vin2) v(vin3) v(vout1) v(vout2) v(vout3)
-+ v(xdut1.xopen.xovp.cg) v(xdut2.xopen.xovp.cg) v(xdut3.xopen.xovp.cg)
++ v(xdut1.xopen.ovp_cg) v(xdut2.xopen.ovp_cg) v(xdut3.xopen.ovp_cg)
 
 .control
 tran 20n 160u 0 20n

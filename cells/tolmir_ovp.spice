@@ -1,5 +1,5 @@
-* tolmir_ovp: overvoltage clamp from VIN to PGND
-.subckt tolmir_ovp VIN AGND PGND VREF TAP IN IB_CMP
+* tolmir_ovp: overvoltage clamp's divider and amplifier, driving the clamp's replica on CG
+.subckt tolmir_ovp VIN AGND VREF TAP IN IB_CMP CG
 
 * divider, 11 units over 5
 * 114 kohm units, 1.0 uA at 1.90 V. The lower units are 1 um longer, so the
@@ -68,15 +68,6 @@ xcs CG O1 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1
 * Takes the output stage's first microamps before they reach the replica.
 xdz CG IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* replica and clamp, 1:952
-* CG is a diode node, so the clamp's gate adds no slow pole and CG
-* is at PGND whenever the output stage is off. 400 um take 104 mA at
-* VGS 1.28 V (tt) and 114 mA at 1.37 V (ss_cold).
-xrep CG CG PGND PGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclamp VIN CG PGND PGND sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 m=40 mult=40
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold before the bias runs
 * Until IB_CMP carries current, Z is high, ZB low and xhold ties O1 to

@@ -11,7 +11,8 @@ ibcmp ibsup ibcmp {ib_cmp}
 vibsup ibsup 0 2.0
 xcmp_ref ibcmp ibcmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xdut vin 0 0 vref tap tap ibcmp tolmir_ovp
+xdut vin 0 vref tap tap ibcmp cg tolmir_ovp
+xdut_clamp vin cg 0 tolmir_ovp_clamp
 
 .control
 set wr_singlescale
