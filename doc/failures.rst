@@ -419,3 +419,25 @@ reference, a standard-threshold copy of the comparison diode, followed it to 310
 knee in regulation at 10 mA, the monitor's lowest point. The reference is now a stack of lvt
 devices against the standard diode, whose threshold gap takes most of that rise out (273 nA at
 fs_hot, 247 nA at tt). It over-corrects at fast NMOS, slow PMOS and -40 C (306 nA).
+
+Overvoltage clamp's replica in another width bin
+------------------------------------------------
+The clamp's mirror is drawn as 1:952, a 0.42/0.15 replica against 40 fingers of 10/0.15. The
+kit's models put the narrow replica in another width bin, with a higher threshold, and the
+leaf's own bench gives 979 (ff_hot, 100 mA) to 21150 (ss_cold, 10 uA) as the ratio. No macro
+row misses, because the amplifier's loop sets CG, which only scales the loop's gain. The leaf's
+rows hold each corner's and current's figure within 2 %, and a replica in the fingers' own bin
+(a 10/0.15 finger at 1:40 with a larger output stage) is left for a later change.
+
+Floating dummy poly in the clamp's row
+--------------------------------------
+The first drawing of the clamp left the dummy poly lines at both ends of the row and beside the
+replica unconnected. Each became a net with capacitance only, the operating point's matrix was
+singular and ngspice fell back to a transient at every corner. The dummy lines now run into the
+gate bar on CG.
+
+A drawn leaf under a listed parent
+----------------------------------
+With the clamp's leaf instantiated inside tolmir_ovp, which signoff also lists as a cell, the
+benches simulated the leaf's schematic and left its extraction out. The leaf is instantiated at
+the level above (cells/tolmir.spice) beside tolmir_ovp, and the same holds for the shunt device.

@@ -80,7 +80,10 @@ overload over, and VIN leaves the law for that long.
 The overvoltage clamp (OVP) is a shunt regulator from VIN to PGND for chain currents above what
 the law allows at 1.95 V (about 175 mA at tt, 147 mA at ff_hot), as when a parallel macro opens.
 A res_high_po divider compares VIN with VREF in a two-stage amplifier whose standard-threshold
-output stage, behind a 2 uA dead zone, drives a 400 um clamp device through a 1:952 mirror. Capacitors across the divider carry VIN's edges to the
+output stage, behind a 2 uA dead zone, drives a 400 um clamp device through a mirror drawn as
+1:952. The kit's models give that mirror 979 to 21150 over the corners and currents, because
+the 0.42 um replica lies in another width bin than the clamp's 10 um fingers, and the
+amplifier's loop sets the clamp's gate whatever the ratio. Capacitors across the divider carry VIN's edges to the
 amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 10 uA at 1.90 V.
 
 ## Ports
