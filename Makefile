@@ -48,6 +48,23 @@ layout:
 	test -s build/layout/tolmir_core.partial.spice
 	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
 
+# shunt device M4 with the sense finger: GDS and strap report, then its merged extraction
+# and its LEF, each moved into place whole, in seconds
+.PHONY: layout-tolmir_m4
+layout: layout-tolmir_m4
+layout-tolmir_m4:
+	$(PYTHON) layout/tolmir_m4.py
+	mkdir -p build/layout build/lef
+	rm -f build/layout/tolmir_m4.partial.spice build/lef/tolmir_m4.partial.lef
+	cd build/layout && GDS=../gds/tolmir_m4.gds OUT=tolmir_m4.partial.spice LEF=../lef/tolmir_m4.partial.lef \
+	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/tolmir_m4.tcl > tolmir_m4.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_m4.partial.spice
+	test -s build/layout/tolmir_m4.partial.spice
+	test -s build/lef/tolmir_m4.partial.lef
+	mv build/lef/tolmir_m4.partial.lef build/lef/tolmir_m4.lef
+	mv build/layout/tolmir_m4.partial.spice build/layout/tolmir_m4.spice
+
 # picture of the drawn core for the documents
 plot: layout
 	$(PYTHON) layout/plot.py

@@ -11,7 +11,8 @@
 xbias VIN AGND PGND G H IB_EA IB_BUF IB_EQ IB_CMP IB_FVF tolmir_bias
 xea VIN AGND VREF FB_AMP G IB_EA IB_BUF tolmir_ea
 xcore VIN G VOUT ISNS AGND IB_EQ EQ_OUT EQ_GATE tolmir_core
-xshunt VIN VOUT ISNS IREF_CMP AGND PGND H IB_CMP MSNS_OUT tolmir_shunt
+xshunt VIN VOUT ISNS IREF_CMP AGND H IB_CMP tolmir_shunt
+xm4 VOUT H PGND MSNS_OUT tolmir_m4
 xr3 VIN VOFS IREF_SRC AGND IB_FVF FVF_OUT FVF_GATE tolmir_r3
 xdiv VOUT TAP FB_DIV AGND tolmir_div
 xclamp VIN AGND PGND VREF FB_AMP G H IB_CMP tolmir_clamp

@@ -1,5 +1,5 @@
-* tolmir_shunt: current comparison, A3 and shunt device
-.subckt tolmir_shunt VIN VOUT ISNS IREF AGND PGND H IB_CMP MSNS
+* tolmir_shunt: current comparison and A3, which drives the shunt device in tolmir_m4
+.subckt tolmir_shunt VIN VOUT ISNS IREF AGND H IB_CMP
 
 * comparison node
 * Isense and Iref meet with a 40 uA standing current, so the diode
@@ -37,25 +37,6 @@ xcmp_out H ISNS AGND AGND sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 xsh_rz H HZ AGND sky130_fd_pr__res_high_po_0p35 l=11.5
 xsh_cc HZ VOUT sky130_fd_pr__cap_mim_m3_1 w=200 l=250
 
-* shunt device
-* 2000 um, gm/ID 9 at 70 mA, so that 120 mA needs under 1.1 V of gate at
-* ss_cold
-xshunt VOUT H PGND PGND sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 m=100 mult=100
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* monitor sense finger, one more finger of the shunt, N_s = 100
-* One finger gives the 20 um the monitor needs for matching and keeps the
-* sense current that bypasses the law at 1.2 mA at 120 mA (4.8 mV on VIN).
-* When the shunt is drawn, this finger goes in the middle of the array inside
-* dummies. An edge finger loses its ratio to STI stress, as the RD53B monitor
-* did ("Characterization and verification of the Shunt-LDO regulator and its
-* protection circuits for serial powering of the ATLAS and CMS pixel
-* detectors", section 4).
-xsense MSNS H PGND PGND sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1
-+ ad=5.8 as=5.8 pd=40.58 ps=40.58
-
-* wire estimates
-cw_h H AGND 200f
+* wire estimate
 cw_cmp ISNS AGND 50f
-cw_msns MSNS AGND 50f
 .ends

@@ -14,18 +14,21 @@ vibsup ibsup 0 {supply}
 * the comparison node fed as in regulation, H set by the sweep
 isns vin isns 100u
 iref iref 0 100u
-xshunt vin vout isns iref 0 pgnd h ibcmp msns tolmir_shunt
-xmon vin_mon vout msns msns imon mrg 0 ibcmp tolmir_mon
+xshunt vin vout isns iref 0 h ibcmp tolmir_shunt
+xm4 vout h pgnd msns tolmir_m4
+* the sense finger's current, through its own zero source
+vsense msns_mon msns 0
+xmon vin_mon vout msns_mon msns_mon imon mrg 0 ibcmp tolmir_mon
 rimon imon 0 50k
 xusp vin_mon mrg fb 0 ibcmp tolmir_usp
 
-.save i(vpg) i(vmon) i(vfb) @m.xshunt.xsense.msky130_fd_pr__nfet_01v8[id]
+.save i(vpg) i(vmon) i(vfb) i(vsense)
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc vh 0.3 1.4 2m
-let shunt = i(vpg) - @m.xshunt.xsense.msky130_fd_pr__nfet_01v8[id]
+let shunt = i(vpg) - i(vsense)
 let supply = i(vmon)
 let injected = abs(i(vfb))
 wrdata monitor.txt shunt supply injected

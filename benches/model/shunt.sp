@@ -17,7 +17,8 @@ iref iref 0 100u
 vref vref 0 0.6
 vfb fb 0 dc 0.6 pwl(0 0.6 1u 0.6)
 vg g 0 0.4
-xdut vin_block vout isns iref 0 pgnd h ibcmp vout tolmir_shunt
+xdut vin_block vout isns iref 0 h ibcmp tolmir_shunt
+xm4 vout h pgnd vout tolmir_m4
 xclamp vin_block 0 pgnd vref fb g h ibcmp tolmir_clamp
 
 .csparam clamp_drive = {clamp_drive}
