@@ -101,22 +101,28 @@ amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 
 
 ## Blocks
 
-| Cell | Contents |
-|---|---|
-| tolmir_bias | constant-gm reference on lvt devices, start-up, 10 uA outputs, power-up pull-downs on G and H |
-| tolmir_ea | A1 with its lag-lead, NMOS follower with an 80 uA sink, floor on A1's output |
-| tolmir_core | pass array, sense unit, cascode M3, equaliser A2 (symmetric OTA); drawn |
-| tolmir_shunt | comparison node, A3 mirror, lag-lead at H, shunt device M4 |
-| tolmir_r3 | R3, amplified flipped-voltage follower, Iref copy under matched cascodes |
-| tolmir_div | 1:2:3 divider of res_high_po units with a feed-forward capacitor |
-| tolmir_clamp | power-up clamp from FB into H, chain-out hold of G and H |
-| tolmir_shunt | also the monitor's sense finger, a 101st finger of M4 |
-| tolmir_mon | monitor: Mr feeding the sense finger, A4 holding its drain at VOUT, output unit with cascode and A5 into IMON |
-| tolmir_usp | under-shunt protection: copy of Mr against a 250 nA reference on an integrating node held over the injector's threshold, low-pass, injector behind a 2.4 uA dead zone, standard-threshold mirror into FB |
-| tolmir_ovp | overvoltage clamp: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier with a standard-threshold output stage behind a 2 uA dead zone, 400 um clamp from VIN to PGND |
+| Cell | Contents | Drawn |
+|---|---|---|
+| tolmir_bias | constant-gm reference on lvt devices, start-up, 10 uA outputs, power-up pull-downs on G and H | no |
+| tolmir_ea | A1 with its lag-lead, NMOS follower with an 80 uA sink, floor on A1's output | no |
+| tolmir_core | pass array, sense unit, cascode M3, equaliser A2 (symmetric OTA) | yes |
+| tolmir_shunt | comparison node, A3 mirror, lag-lead at H | no |
+| tolmir_m4 | shunt device M4 (100 fingers of 20/0.15) with the monitor's sense finger at its centre | yes |
+| tolmir_r3 | amplified flipped-voltage follower around tolmir_r3_array, Iref copy under matched cascodes | no |
+| tolmir_r3_array | R3 (four 16 kohm units) and the FVF's input pair | yes |
+| tolmir_div | 1:2:3 divider of res_high_po units with a feed-forward capacitor | no |
+| tolmir_clamp | power-up clamp from FB into H with its leak canceller, chain-out hold of G and H | no |
+| tolmir_mon | monitor: Mr feeding the sense finger, A4 holding its drain at VOUT, output unit with cascode and A5 into IMON | no |
+| tolmir_usp | under-shunt protection: copy of Mr against a 250 nA reference on an integrating node held over the injector's threshold, low-pass, injector behind a 2.4 uA dead zone, standard-threshold mirror into FB | no |
+| tolmir_ovp | overvoltage clamp's control: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier with a standard-threshold output stage behind a 2 uA dead zone | no |
+| tolmir_ovp_clamp | the 400 um clamp device from VIN to PGND and its replica | yes |
 
 cells/tolmir.spice holds tolmir_open, which brings out the break pairs (FB, Iref, equaliser, FVF,
-the monitor's hold, the USP's injector, the OVP's tap), and tolmir, which joins each pair. Device sizes come from the gm/ID tables in model/gmid/, which
+the monitor's hold, the USP's injector, the OVP's tap), and tolmir, which joins each pair.
+signoff/tolmir.toml lists the leaves, and each drawn leaf is simulated from its extraction.
+tolmir_m4 and tolmir_ovp_clamp are instantiated in tolmir_open beside the blocks that drive them,
+because a drawn leaf inside a listed cell would be simulated from its schematic. tolmir_r3 holds
+tolmir_r3_array and is not listed, so cells/tolmir.spice includes it as a level above. Device sizes come from the gm/ID tables in model/gmid/, which
 `make tables` sweeps from the kit's models.
 
 ## Drawn core
@@ -153,6 +159,47 @@ signoff/core.toml judges the core alone at the four corners: DRC (KLayout and Ma
 (netgen), extraction, and the copy ratio I_pass/I_sense from benches/core.sp, with G driven
 through 10 kohm, VIN fed by a current, the equaliser closed and ISNS loaded by the comparison
 diode, at 80, 100 and 120 mA and both output voltages.
+
+## Drawn power blocks
+
+Three more leaves are drawn, each by a short gdstk script in layout/ with its own Make target
+(`make layout-CELL`, part of `make layout`), which writes the GDS, Magic's extraction with its
+equal fingers merged (capacitance only) and a LEF written by Magic into build/lef/. Each has a
+configuration of kind analog in signoff/ (DRC, LVS, extraction, LEF and one row on the block
+alone at the four corners), and every macro bench simulates its extraction. Each script checks
+its straps against the average-current limits of the kit's technology LEF for sky130_fd_sc_hd
+at 90 C, halved for 105 C, and stops if a layer or via is over. Where a ratio depends on the
+straps, it also solves their drop from the drawn geometry, because the extraction holds no
+resistance. The figures in this section are the scripts' own prints and the blocks' own
+signoff runs of 2026-12-23.
+
+tolmir_m4 (119.7 x 25.0 um) is one row of 105 gates at a 1.1 um pitch: a dummy, 50 shunt
+fingers, a dummy, the sense finger, a dummy, 50 shunt fingers and a dummy, inside a p-tap ring
+on PGND. The sense finger sits exactly at the centre, away from the row's ends, where the RD53B
+monitor lost its ratio to STI stress. The dummy beside the sense drain shares the MSNS strip
+and is in the schematic as an off device. Drains reach a met4 half-plane that leaves as VOUT,
+sources one that leaves as PGND, and the sense drain its own met2 and met3 strap to MSNS.
+Contacts are drawn only beside live gates, so that a one-finger strip beside the sense finger
+reaches the same licon as a shared one (at 185 ohm a cut, equal contacts on every strip would
+have put the sense finger some 2 % off at 250 mA). The straps are sized for 250 mA, over the
+law's 219 mA at 1.95 V with R3 at its low end (worst met4 2.29 mA/um against 3.4), and the
+solved drops give a ratio error of 0.30 % at 250 mA (the script stops over 0.5 %). The row
+m4_sense_ratio holds the array's current over the sense finger's against 100 with VOUT and
+MSNS at 1.2 V, from 10 to 220 mA of shunt, within 1 % (worst -0.00013 % at ff_hot, extracted).
+
+![tolmir_m4](doc/plots/tolmir_m4_layout.png)
+
+tolmir_ovp_clamp (76.1 x 20.0 um) is one row of the clamp's 40 fingers of 10/0.15 in two halves
+of 20, with the 0.42/0.15 replica between them at mid-height, in the same orientation, between
+dummy poly lines on CG, inside a p-tap ring on PGND. Drain strips rise to a VIN bus on met3 to
+met5, source strips fall to a PGND bus, and CG leaves the gate bar above the replica. Hand runs
+of the ovpstep and ovppar decks put the clamp's largest current at 108.7 mA (ff_hot, in the step
+to 240 mA), so the straps are checked at 120 mA (worst met3 3.18 mA/um against 3.4), and the
+solved drops move the ratio by -0.18 %. The kit's models give the mirror 979 to 21150 where it
+is drawn as 952 (see Protections), so its rows hold the clamp's current over the replica's,
+both on CG, within 2 % of the schematic's figure at each corner at 10 uA, 1 mA and 100 mA.
+
+![tolmir_ovp_clamp](doc/plots/tolmir_ovp_clamp_layout.png)
 
 ## Model
 
