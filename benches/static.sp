@@ -88,7 +88,7 @@ foreach chain 80 100 120
       echo "usp_share_mv = $&share"
 
       * saturation margins, abs() because a PMOS may report VDS with either sign
-      foreach device xr3.xmpair_x xr3.xmpair_ofs xea.xea_tail
+      foreach device xr3.xarray.xmpair_x xr3.xarray.xmpair_ofs xea.xea_tail
         let margin = 1000 * (abs(@m.xdut.xopen.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xopen.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
         echo "sat_margin_mv = $&margin"
       end

@@ -1,5 +1,7 @@
 * tolmir: levels above the leaves
 
+.include tolmir_r3.spice
+
 * break pairs brought out
 * FB_DIV/FB_AMP voltage loop, IREF_SRC/IREF_CMP shunt loop,
 * EQ_OUT/EQ_GATE equaliser, FVF_OUT/FVF_GATE flipped-voltage follower,

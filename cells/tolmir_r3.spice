@@ -1,11 +1,8 @@
 * tolmir_r3: input resistor R3, held at VOFS, with a copy of its current
 .subckt tolmir_r3 VIN VOFS IREF AGND IB_FVF FVF_OUT FVF_GATE
 
-* R3, four 16 kohm units in parallel
-xr3a VIN x AGND sky130_fd_pr__res_high_po_0p35 l=15.13
-xr3b VIN x AGND sky130_fd_pr__res_high_po_0p35 l=15.13
-xr3c VIN x AGND sky130_fd_pr__res_high_po_0p35 l=15.13
-xr3d VIN x AGND sky130_fd_pr__res_high_po_0p35 l=15.13
+* R3 and the input pair, drawn
+xarray VIN x VOFS tail load_x load_ofs AGND tolmir_r3_array
 
 * bias diode and cascode gate
 * The triode pair below the diode lifts IB_FVF by about 0.23 V, so the
@@ -24,14 +21,6 @@ xmtail1 tail IB_FVF tail_low AGND sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.92
 xmtail2 tail IB_FVF tail_low AGND sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xmtail_low1 tail_low IB_FVF AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtail_low2 tail_low IB_FVF AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* input pair
-* gm/ID 15.5 at 5 uA a side (tt), long L and 48 um2 for offset. At 80 mA
-* VDS is 0.44 V at tt, 0.24 V at ss_cold and 0.16 V at fast NMOS, slow PMOS
-* and -40 C, against a VDSAT of 0.1 V. A wider pair raises the FVF loop's
-* crossover: at W 24 its margin fell to 40 deg at ff_hot.
-xmpair_x load_x x tail AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmpair_ofs load_ofs VOFS tail AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pmos mirrors
 * lvt at W/L 7.5, gm/ID 11 (tt) to 13 (ss_cold). VSG is 0.63 V at tt, 0.82 V
@@ -90,7 +79,6 @@ xmcopy_cas3 IREF IB_FVF copy AGND sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 
 xmcopy_cas4 IREF IB_FVF copy AGND sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire estimate
-cwire_x x AGND 15f
 cwire_gate FVF_GATE AGND 30f
 cwire_out FVF_OUT AGND 20f
 cwire_bias IB_FVF AGND 30f

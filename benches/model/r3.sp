@@ -1,6 +1,7 @@
 * tolmir model bench: R3, the FVF's offset and the Iref copy against VIN
 .include header.spice
 .include cells.spice
+.include ../../cells/tolmir.spice
 
 vin vin 0 1.65
 vmeas vin vin_r3 0
