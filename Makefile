@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff tables layout plot crossings ramp records datasheet mult-check clean
+.PHONY: all setup sim test pytest signoff tables layout layout-tolmir_r3_array plot crossings ramp records datasheet mult-check clean
 
 all: test
 
@@ -38,7 +38,7 @@ signoff:
 # benches of other targets may be reading them
 # Every merged device gets mult equal to its M, because the kit scales its
 # mismatch by mult alone and the array's 2000 fingers would draw one finger's.
-layout:
+layout: layout-tolmir_r3_array
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
 	rm -f build/layout/tolmir_core.partial.spice
@@ -47,6 +47,26 @@ layout:
 	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_core.partial.spice
 	test -s build/layout/tolmir_core.partial.spice
 	mv build/layout/tolmir_core.partial.spice build/layout/tolmir_core.spice
+
+# R3 and the FVF's input pair: GDS and strap report, then the extraction with
+# the pair's fingers merged and the LEF, each moved into place whole
+# The pair's merged devices take their schematic names, because the static
+# bench reads their saturation margins.
+layout-tolmir_r3_array:
+	$(PYTHON) layout/tolmir_r3_array.py
+	mkdir -p build/layout build/lef
+	rm -f build/layout/tolmir_r3_array.partial.spice build/lef/tolmir_r3_array.partial.lef
+	cd build/layout && GDS=../gds/tolmir_r3_array.gds OUT=tolmir_r3_array.partial.spice \
+	  LEF=../lef/tolmir_r3_array.partial.lef $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tolmir_r3_array.tcl > tolmir_r3_array.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_r3_array.partial.spice
+	sed -E -i -e 's/^X[0-9]+ ((LOAD_X|TAIL) X (LOAD_X|TAIL) AGND )/xmpair_x \1/' \
+	  -e 's/^X[0-9]+ ((LOAD_OFS|TAIL) VOFS (LOAD_OFS|TAIL) AGND )/xmpair_ofs \1/' build/layout/tolmir_r3_array.partial.spice
+	test $$(grep -c '^xmpair_' build/layout/tolmir_r3_array.partial.spice) = 2
+	test -s build/layout/tolmir_r3_array.partial.spice
+	test -s build/lef/tolmir_r3_array.partial.lef
+	mv build/layout/tolmir_r3_array.partial.spice build/layout/tolmir_r3_array.spice
+	mv build/lef/tolmir_r3_array.partial.lef build/lef/tolmir_r3_array.lef
 
 # picture of the drawn core for the documents
 plot: layout
