@@ -13,13 +13,14 @@ xr3d VIN X AGND sky130_fd_pr__res_high_po_0p35 l=15.13
 * VDS is 0.44 V at tt, 0.24 V at ss_cold and 0.16 V at fast NMOS, slow PMOS
 * and -40 C, against a VDSAT of 0.1 V. A wider pair raises the FVF loop's
 * crossover: at W 24 its margin fell to 40 deg at ff_hot.
-* Two fingers each, drawn X, VOFS, VOFS, X on one diffusion.
+* Two fingers each, drawn VOFS, X, X, VOFS on one diffusion.
 xmpair_x LOAD_X X TAIL AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmpair_ofs LOAD_OFS VOFS TAIL AGND sky130_fd_pr__nfet_01v8 w=12 l=4 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * end fingers of the pair's diffusion, held off
-* They share the X side's outer drains, so their drains and sources are
-* LOAD_X and their gates AGND.
-xmpair_end1 LOAD_X AGND LOAD_X AGND sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpair_end2 LOAD_X AGND LOAD_X AGND sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* They share the VOFS side's outer drains, so their drains and sources are
+* LOAD_OFS and their gates AGND. On LOAD_X they took 1.3 deg from the FVF
+* loop at tt.
+xmpair_end1 LOAD_OFS AGND LOAD_OFS AGND sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpair_end2 LOAD_OFS AGND LOAD_OFS AGND sky130_fd_pr__nfet_01v8 w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws tolmir_r3_array: R3 as four res_high_po units between dummies, and the FVF's input pair as D A B B A D."""
+"""Draws tolmir_r3_array: R3 as four res_high_po units between dummies, and the FVF's input pair as D B A A B D."""
 
 import argparse
 import os
@@ -20,10 +20,11 @@ RES_PITCH = 0.83
 UNITS = ["dummy", "r3", "r3", "r3", "r3", "dummy"]
 R3_OHM = 4000.0
 
-# input pair: fingers of 6/4, the X side (A) at the ends and the VOFS side (B) in the middle
+# input pair: fingers of 6/4, the X side (A) in the middle and the VOFS side (B) at the ends
+# The end fingers share B's outer drains. On LOAD_X they cost the FVF loop 1.3 deg at tt, on LOAD_OFS none.
 PAIR_W, PAIR_L = 6.0, 4.0
-FINGERS = ["dummy", "x", "ofs", "ofs", "x", "dummy"]  # left to right
-STRIPS = ["LOAD_X", "LOAD_X", "TAIL", "LOAD_OFS", "TAIL", "LOAD_X", "LOAD_X"]  # the strips between and beside them
+FINGERS = ["dummy", "ofs", "x", "x", "ofs", "dummy"]  # left to right
+STRIPS = ["LOAD_OFS", "LOAD_OFS", "TAIL", "LOAD_X", "TAIL", "LOAD_OFS", "LOAD_OFS"]  # the strips between and beside them
 STRIP_PITCH = PAIR_L + 0.29
 TRACKS = {"LOAD_X": 1.25, "TAIL": 3.0, "LOAD_OFS": 4.75}  # met2 centres over the diffusion
 TRACK = 0.6
@@ -175,7 +176,7 @@ def head_straps(block, rows, heads):
 # input pair
 
 def pair(x_left, y_bottom):
-    """One diffusion of six 6/4 fingers with their strips, gate heads above (A) or below (B and the dummies)."""
+    """One diffusion of six 6/4 fingers with their strips, gate heads above (A) or below (B and the end fingers)."""
     strips = [x_left + 0.145 + k * STRIP_PITCH for k in range(len(FINGERS) + 1)]
     top_edge = y_bottom + PAIR_W
     box("diff", x_left, y_bottom, strips[-1] + 0.145, top_edge)
@@ -315,17 +316,20 @@ def main():
         if role == "dummy":
             box("li", left, ring[1] - 0.1, right, -0.235)
 
-    # R3 above, its X heads over the A bar so that X drops straight onto it
+    # R3 above, far enough right that VIN leaves it within the pair's width
     x_bar = bars["X"]
-    length = RES_L + 2 * RES_HEAD
-    block = Rows(x_bar[2] - 1.0 - (length - (RES_HEAD + 0.08) / 2), ring[3] + 0.17 + PAIR_GAP + 0.65)
+    gap = ring[3] + 0.17 + PAIR_GAP / 2
+    block = Rows(ring[0] - 0.17 + 1.5 + 0.65, ring[3] + 0.17 + PAIR_GAP + 0.65)
     rows, heads, res_ring = resistors(block)
     via_count = head_straps(block, rows, heads)
     live = [a for a, role in zip(rows, UNITS) if role == "r3"]
 
-    # X from the heads' bar down to the A bar
+    # X from the heads' bar down into the gap, across and down onto the A bar
     x_route = block.x + sum(heads["X"]) / 2
-    box("met2", x_route - 0.25, x_bar[1], x_route + 0.25, block.y + live[0])
+    x_drop = x_bar[2] - 0.5
+    box("met2", x_route - 0.25, gap - 0.25, x_route + 0.25, block.y + live[0])
+    box("met2", x_drop - 0.25, gap - 0.25, x_route + 0.25, gap + 0.25)
+    box("met2", x_drop - 0.25, x_bar[1], x_drop + 0.25, gap + 0.25)
     cuts("via1", x_bar[0] + 0.1, x_bar[1] + 0.05, x_bar[2] - 0.1, x_bar[3] - 0.05)
     box("met2", *x_bar)
 
