@@ -1,5 +1,7 @@
 * tolmir: levels above the leaves
 
+* tolmir_r3 holds the drawn tolmir_r3_array, so it is read here as a level
+* above and is not listed as a cell, where it would hide the leaf's layout.
 .include tolmir_r3.spice
 
 * break pairs brought out

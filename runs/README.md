@@ -21,6 +21,7 @@
 | loop_attempts.csv | copies of the loop and ovpstep decks that `signoff sim` wrote, rerun with one cell edited | attempts at the voltage and shunt loops' margin at fs_hot, with the loop with VIN held and the return dip beside them |
 | monitor_attempts.csv | `signoff sim` of benches/mon.sp (30 samples at tt) and hand copies of its deck | attempts at the monitor ratio's spread at 10 mA of shunt, with each device's share |
 | dip_attempts.csv | `signoff sim` of benches/ovpstep.sp and benches/ovppar.sp, copies of their decks with one cell edited, and the runs of the review of the undershoot output | attempts at VOUT through the chain's return from 240 mA and a partner's reconnection |
+| r3_layout_attempts.csv | `signoff sim` of benches/fvfloop.sp, copies of its deck with the leaf's netlist edited, and `signoff run signoff/tolmir_r3_array.toml` | the FVF loop's margin with the drawn input pair's end fingers on either load, and the cut-strap fault with either extraction |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
 
