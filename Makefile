@@ -7,7 +7,8 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup sim test pytest signoff tables layout layout-tolmir_ovp_clamp plot crossings ramp records datasheet mult-check clean
+.PHONY: all setup sim test pytest signoff tables layout layout-tolmir_m4 layout-tolmir_r3_array layout-tolmir_ovp_clamp
+.PHONY: plot crossings ramp records datasheet mult-check clean
 
 all: test
 
@@ -49,7 +50,7 @@ signoff:
 # benches of other targets may be reading them
 # Every merged device gets mult equal to its M, because the kit scales its
 # mismatch by mult alone and the array's 2000 fingers would draw one finger's.
-layout: layout-tolmir_ovp_clamp
+layout: layout-tolmir_m4 layout-tolmir_r3_array layout-tolmir_ovp_clamp
 	$(PYTHON) layout/tolmir_core.py
 	mkdir -p build/layout
 	rm -f build/layout/tolmir_core.partial.spice
@@ -77,8 +78,6 @@ layout-tolmir_ovp_clamp:
 
 # shunt device M4 with the sense finger: GDS and strap report, then its merged extraction
 # and its LEF, each moved into place whole, in seconds
-.PHONY: layout-tolmir_m4
-layout: layout-tolmir_m4
 layout-tolmir_m4:
 	$(PYTHON) layout/tolmir_m4.py
 	mkdir -p build/layout build/lef
@@ -91,6 +90,26 @@ layout-tolmir_m4:
 	test -s build/lef/tolmir_m4.partial.lef
 	mv build/lef/tolmir_m4.partial.lef build/lef/tolmir_m4.lef
 	mv build/layout/tolmir_m4.partial.spice build/layout/tolmir_m4.spice
+
+# R3 and the FVF's input pair: GDS and strap report, then the extraction with
+# the pair's fingers merged and the LEF, each moved into place whole
+# The pair's merged devices take their schematic names, because the static
+# bench reads their saturation margins.
+layout-tolmir_r3_array:
+	$(PYTHON) layout/tolmir_r3_array.py
+	mkdir -p build/layout build/lef
+	rm -f build/layout/tolmir_r3_array.partial.spice build/lef/tolmir_r3_array.partial.lef
+	cd build/layout && GDS=../gds/tolmir_r3_array.gds OUT=tolmir_r3_array.partial.spice \
+	  LEF=../lef/tolmir_r3_array.partial.lef $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tolmir_r3_array.tcl > tolmir_r3_array.log
+	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_r3_array.partial.spice
+	sed -E -i -e 's/^X[0-9]+ ((LOAD_X|TAIL) X (LOAD_X|TAIL) AGND )/xmpair_x \1/' \
+	  -e 's/^X[0-9]+ ((LOAD_OFS|TAIL) VOFS (LOAD_OFS|TAIL) AGND )/xmpair_ofs \1/' build/layout/tolmir_r3_array.partial.spice
+	test $$(grep -c '^xmpair_' build/layout/tolmir_r3_array.partial.spice) = 2
+	test -s build/layout/tolmir_r3_array.partial.spice
+	test -s build/lef/tolmir_r3_array.partial.lef
+	mv build/layout/tolmir_r3_array.partial.spice build/layout/tolmir_r3_array.spice
+	mv build/lef/tolmir_r3_array.partial.lef build/lef/tolmir_r3_array.lef
 
 # picture of the drawn core for the documents
 plot: layout

@@ -1,5 +1,9 @@
 * tolmir: levels above the leaves
 
+* tolmir_r3 holds the drawn tolmir_r3_array, so it is read here as a level
+* above and is not listed as a cell, where it would hide the leaf's layout.
+.include tolmir_r3.spice
+
 * break pairs brought out
 * FB_DIV/FB_AMP voltage loop, IREF_SRC/IREF_CMP shunt loop,
 * EQ_OUT/EQ_GATE equaliser, FVF_OUT/FVF_GATE flipped-voltage follower,
