@@ -17,16 +17,16 @@ CORNERS = ["ss_hot", "ff_cold", "tt_cold", "tt_hot", "ss_cold_rc_high", "ff_hot_
 BENCHES = {
     "startup": ("signoff/crossings/macro.toml", "tolmir_bias"),
     "static": ("signoff/crossings/macro.toml", "tolmir_ea, tolmir_div"),
-    "loop": ("signoff/crossings/macro.toml", "tolmir_shunt, tolmir_ea"),
+    "loop": ("signoff/crossings/macro.toml", "tolmir_shunt, tolmir_m4, tolmir_ea"),
     "eqloop": ("signoff/crossings/macro.toml", "tolmir_core"),
     "core": ("signoff/crossings/core.toml", "tolmir_core"),
-    "fvfloop": ("signoff/crossings/macro.toml", "tolmir_r3"),
+    "fvfloop": ("signoff/crossings/macro.toml", "tolmir_r3, tolmir_r3_array"),
     "powerup": ("signoff/crossings/macro.toml", "tolmir_clamp, tolmir_bias"),
     "chain": ("signoff/crossings/macro.toml", "whole macro"),
-    "ovp": ("signoff/crossings/macro.toml", "tolmir_ovp"),
-    "ovpstep": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_clamp"),
-    "ovppar": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_clamp"),
-    "mon": ("signoff/crossings/macro.toml", "tolmir_mon"),
+    "ovp": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_ovp_clamp"),
+    "ovpstep": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_ovp_clamp, tolmir_clamp"),
+    "ovppar": ("signoff/crossings/macro.toml", "tolmir_ovp, tolmir_ovp_clamp, tolmir_clamp"),
+    "mon": ("signoff/crossings/macro.toml", "tolmir_mon, tolmir_m4"),
     "usploop": ("signoff/crossings/macro.toml", "tolmir_usp"),
 }
 WORKERS = 4

@@ -720,3 +720,49 @@ prototype with 30 to 250 fixed seeds.
 The leak canceller was found sound (net current into H -30 nA with a sigma of 11 nA over 40
 samples at fs_hot, 0.12 mV on VIN) and was built: clamp_onset reads 8.6, 6.9, 9.6 and 9.9 mV
 at mean less three sigma at tt, ss_cold, ff_hot and fs_hot in the review's runs.
+
+Found with the drawn power blocks
+---------------------------------
+
+The shunt device, R3 with the FVF's input pair and the overvoltage clamp were drawn as leaves
+with their own configurations. No block or loop changed, so no reviewer's reading came first.
+These cases came out of drawing them, each by the leaf's own bench or script and the macro
+benches at the four corners (schematic with the extracted leaves, hand runs of ``signoff sim``
+on 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PB-1
+     - A drawn leaf inside a cell that signoff lists is simulated from its schematic, so the
+       first runs with the shunt device, R3 and the clamp drawn simulated none of them.
+     - serious
+     - tolmir_m4 and tolmir_ovp_clamp instantiated in tolmir_open; tolmir_r3 unlisted and
+       included by cells/tolmir.spice. The netlists of each run hold the three extractions.
+     - every macro bench; the CI record's netlists.
+   * - PB-2
+     - The overvoltage clamp's 0.42/0.15 replica lies in another width bin than its 10/0.15
+       fingers, so the mirror drawn as 1:952 reads 979 to 21150.
+     - minor
+     - Not mended: the amplifier's loop sets CG, and no macro row misses. A replica in the
+       fingers' bin is a new mirror ratio.
+     - rows ovp_clamp_ratio_* at each corner; signoff/pending.
+   * - PB-3
+     - Equal contacts on every strip of the shunt row would put the sense finger about 2 % off
+       at 250 mA through the licon resistance, which the capacitance-only extraction hides.
+     - serious
+     - Contacts only beside live gates; the script solves the straps and stops over 0.5 %
+       (0.30 % drawn).
+     - the script's strap solve in ``make layout``; m4_sense_ratio.
+   * - PB-4
+     - The input pair's end fingers on LOAD_X cost the FVF loop 1.3 to 1.6 degrees.
+     - minor
+     - End fingers on LOAD_OFS (D B A A B D).
+     - stability_fvf at every corner; the fvfloop crossing (46.9 degrees at ss, -40 C, res and
+       cap high).

@@ -441,3 +441,40 @@ A drawn leaf under a listed parent
 With the clamp's leaf instantiated inside tolmir_ovp, which signoff also lists as a cell, the
 benches simulated the leaf's schematic and left its extraction out. The leaf is instantiated at
 the level above (cells/tolmir.spice) beside tolmir_ovp, and the same holds for the shunt device.
+R3's leaf stays inside tolmir_r3, which is no longer listed and which cells/tolmir.spice
+includes instead.
+
+Contacts of the sense finger's strips
+-------------------------------------
+In the drawn shunt device a licon cut is 185 ohm. With the same contact columns on every strip,
+the sense finger's one-finger strips would have sat some 4 mV from the shared strips at 250 mA,
+a ratio error near 2 % that no simulation sees, because the extraction holds capacitance only.
+The script found it in its strap solve before any run. Contact columns are now drawn only beside
+live gates, so every live finger reaches the same contacts, and the solve gives 0.30 %.
+
+Secant trim of the sense-ratio bench
+------------------------------------
+The first cut of the shunt device's own bench divided by the gate step once its secant trim had
+converged, and ngspice stopped with "argument out of range for divide", so no corner gave a
+figure. The step is now guarded as in the core's bench.
+
+End fingers of the drawn input pair
+-----------------------------------
+The FVF's input pair was first drawn D A B B A D, with the off end fingers' drains on LOAD_X.
+Their drain capacitance on the X side's diode node cost the FVF loop 1.3 to 1.6 degrees at every
+corner (58.8 degrees at tt), and would have taken the crossing at ss, -40 C, res and cap high
+under 45. Drawn D B A A B D, with the end fingers on LOAD_OFS, the loop keeps 61.0 degrees at tt
+and 46.9 at that crossing. The attempts are in runs/r3_layout_attempts.csv.
+
+A layout fault against a project extraction
+-------------------------------------------
+R3's cut-strap fault was first run with the leaf's own configuration simulating the merged
+extraction (the extracted key). signoff refuses a project extraction that does not match the
+schematic, so the row had no figure and the fault did not count as caught. The leaf's
+configuration now simulates signoff's own extraction, which gives the same figure, and the
+macro keeps the merged one.
+
+Tap-ring corners in metal 1
+---------------------------
+The first R3 drawing put met1 on adjacent sides of each tap ring as separate strips, which left
+notches at the corners that failed met1.2 in KLayout and Magic. One unbroken met1 ring fixed it.

@@ -201,6 +201,21 @@ both on CG, within 2 % of the schematic's figure at each corner at 10 uA, 1 mA a
 
 ![tolmir_ovp_clamp](doc/plots/tolmir_ovp_clamp_layout.png)
 
+tolmir_r3_array (28.7 x 18.3 um) holds R3's four res_high_po_0p35 units of 15.13 um at a 0.83
+um pitch between two dummy units with both heads on AGND, and below them the FVF's input pair
+in one diffusion as D B A A B D, two 6/4 fingers a side with the X side in the middle. The off
+end fingers share the VOFS side's outer drains, because on the X side's diode node they took
+1.3 degrees from the FVF loop at tt. Each group has its own p-tap ring on AGND. The straps in
+series with R3 come to 1.69 ohm (0.042 %, the script stops over 0.1 %), and R3's 0.25 mA at
+2.0 V is far under every limit. The row r3_extracted holds R3 as extracted against four kit
+units of the schematic's size written in the same bench, within 0.5 %: 1.000 at every corner
+(4000.3, 3217.1, 4924.8 and 3570.2 ohm at tt, ss_cold, ff_hot and fs_hot). This leaf's own
+configuration simulates signoff's extraction rather than the merged one, so that a layout fault
+that LVS refuses still gives the row a figure. Its planted fault (tests/faults/r3_strap.patch)
+cuts one unit's strap, R3 rises by a third and the row reads 1.333 at every corner.
+
+![tolmir_r3_array](doc/plots/tolmir_r3_array_layout.png)
+
 ## Model
 
 model/tolmir.py is the model of errors and noise. Every current at the pin is the pass
@@ -421,6 +436,7 @@ and the row, run or test that covers it.
 | R5-1 to R5-7 | the protections at corners beyond CI's, fs_hot among them | rows usp_off, powerup_settle, ovp_off and ovp_off_mismatch at three corners, ovp_step_vout and ovp_open_vout (pending), the loop rows at fs_hot, the crossings with ovpstep and ovppar; runs/loop_attempts.csv, runs/monitor_attempts.csv, runs/dip_attempts.csv |
 | US-1 to US-6 | the under-shunt change for R5-1 and R5-2, before it was built | static_error and usp_off at every corner, powerup_settle, the usp rows |
 | UC-1 to UC-6 | an undershoot output on the power-up clamp, before it was built | not built (third attempt of R5-5); the leak canceller it came with is built and covered by clamp_onset at four corners |
+| PB-1 to PB-4 | the drawn power blocks | every macro bench on the extracted leaves, the leaves' own rows, the layout scripts' strap solves, signoff/pending (PB-2) |
 
 ## Using it
 
@@ -432,8 +448,8 @@ Two commands do all set-up on a fresh machine of this kind and run the work:
 `make sim` exits with signoff's status, so it fails while a row of the chain bench is missed
 at tt.
 
-Other targets: `make layout` draws the core and writes its merged extraction, `make plot` renders
-the layout picture, `make crossings` runs each block's shortest bench at the crossing corners and
+Other targets: `make layout` draws the core and the three power blocks and writes their extractions and LEFs, `make plot` renders
+the layout pictures, `make crossings` runs each block's shortest bench at the crossing corners and
 rewrites runs/crossings.md (outside CI), `make records`, `make ramp` and `make datasheet` run
 the long records and the datasheet (outside CI, see Model), `make mult-check` shows that a kit
 device with mult equal to m spreads as 1/sqrt(m) of one unit (runs/mult.md), and `make tables`
@@ -453,10 +469,10 @@ Python packages are in requirements.txt (numpy, pytest, gdstk, klayout, matplotl
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE, and tolmir.spice with the levels above |
-| layout/ | the core's gdstk script, Magic's merged extraction, the layout picture |
+| layout/ | a gdstk script and a Magic extraction script for each drawn cell, the layout pictures |
 | benches/ | ngspice decks, one for each bench of the configurations; model.py and the block decks in benches/model/ make the model bench; crossings.py, records.py and ramp_record.py run the long records |
 | model/ | the model of errors and noise (tolmir.py), measurement code (measure.py, loops.py), gm/ID sweep and tables, sizing lookups |
-| signoff/ | configurations (tolmir.toml for the macro, core.toml for the drawn core), the locked limits copy, pending list, crossing corners |
+| signoff/ | configurations (tolmir.toml for the macro, core.toml and tolmir_m4.toml, tolmir_r3_array.toml and tolmir_ovp_clamp.toml for the drawn cells), the locked limits copy, pending list, crossing corners |
 | tests/ | pytest cases; tests/cases holds inputs written by the project, tests/faults the planted faults |
 | runs/ | recorded runs, failures too |
 | doc/ | datasheet and its generator (datasheet.py), design review table, design failures, plots |
