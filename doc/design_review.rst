@@ -601,7 +601,8 @@ extracted core) unless the CI record is named.
      - minor
      - Mr and Mout units of 16/8, the detector copy Mu resized against the knee: 4.14 % (30
        samples at tt) on its own branch, 4.44 % merged with the under-shunt change (CI run of
-       2026-12-23). What is left is the sense finger (about 4.2 % alone); 2 % would need
+       2026-12-23 at commit 685f81d), 4.27 % with the shunt device drawn (CI run at commit
+       7202bad). What is left is the sense finger (about 4.2 % alone); 2 % would need
        about six times its area, that is more sense fingers (whose current bypasses the law)
        or a rotating sense role, and is not built.
      - stretch row monitor_ratio_sigma; monitor_ratio at every corner; runs/monitor_attempts.csv.

@@ -279,19 +279,29 @@ plots in doc/plots/.
 ## Results
 
 The figures below are from the signoff run of the CI check on a clean clone on 2026-12-23
-(03:45 to 04:13 UTC, commit 685f81d), recorded in runs/signoff-2026-12-23-table.md (values in
-runs/signoff-2026-12-23-values.csv, verdict in runs/signoff-2026-12-23-verdict.txt) and
-runs/core-2026-12-23-verdict.txt. The core's configuration passed whole (SIGNOFF PASS). The
-macro's gave SIGNOFF OPEN: 49 of its 51 rows were met at every corner and both planted faults
-were caught, and the two rows missed are on signoff/pending with their attempts (below the
-table). Corners are tt (25 C), ss_cold (-40 C, res and cap low), ff_hot (105 C, res and cap
-high) and fs_hot (slow NMOS with fast PMOS, 105 C, res and cap low). Every bench of the macro
-simulates the drawn core from its merged extraction (capacitance only) and the nine other blocks
-from their schematics, with junction areas. signoff's table calls these figures "on the
-schematic", because those nine blocks are not drawn; the netlists of the same run show the
-core's extraction in every bench. The copy ratio is from the core alone, extracted. The model's
-rows compare the model, with its parameters from block benches at the same corner, against the
-whole macro on transistors.
+(06:18 to 06:44 UTC, commit 7202bad, 1574 s), recorded in runs/signoff-2026-12-23-table.md
+(values in runs/signoff-2026-12-23-values.csv, verdict in runs/signoff-2026-12-23-verdict.txt)
+and the verdicts and values of the drawn cells' own configurations beside it
+(runs/core-2026-12-23-*, runs/tolmir_m4-2026-12-23-*, runs/tolmir_r3_array-2026-12-23-*,
+runs/tolmir_ovp_clamp-2026-12-23-*). The four drawn cells' configurations passed whole
+(SIGNOFF PASS). The macro's gave SIGNOFF OPEN: 49 of its 51 rows were met at every corner and
+both planted faults were caught, and the two rows missed are on signoff/pending with their
+attempts (below the table). Corners are tt (25 C), ss_cold (-40 C, res and cap low), ff_hot
+(105 C, res and cap high) and fs_hot (slow NMOS with fast PMOS, 105 C, res and cap low). Every
+bench of the macro simulates the four drawn cells (tolmir_core, tolmir_m4, tolmir_r3_array and
+tolmir_ovp_clamp) from their extractions (capacitance only) and the other blocks from their
+schematics, with junction areas. signoff's table calls these figures "on the schematic",
+because those blocks are not drawn; the netlists of the same run show the four extractions in
+every bench. The copy ratio is from the core alone, extracted. The model's rows compare the
+model, with its parameters from block benches at the same corner, against the whole macro on
+transistors.
+
+With the shunt device and R3 drawn and extracted, the mismatch rows at tt (30 fixed-seed
+samples) read a static-error sigma of 2.28 mV, a share sigma of 1.21 % and a monitor spread
+(sigma over mean at 10 mA of shunt) of 4.27 %, against 2.20 mV, 1.13 % and 4.44 % in the CI run
+of the same morning on the schematic leaves (commit 685f81d, kept in git at 5e09301). The
+monitor ratio over 10 to 120 mA reads -0.68 % at worst (ff_hot), and the static error 6.27 mV
+(ss_cold), as before.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -299,14 +309,14 @@ whole macro on transistors.
 | output error after power-up | within 15 mV | 6.26 mV | ss_cold | met |
 | input window | 1.45 to 1.90 V | 1.484 / 1.853 V | ss_cold / ff_hot | met |
 | static output error, 0 to 60 mA | within 15 mV | 6.27 mV | ss_cold | met |
-| static error under mismatch, sigma | reported | 2.20 mV | tt, 30 samples | stretch |
+| static error under mismatch, sigma | reported | 2.28 mV | tt, 30 samples | stretch |
 | sharing, two macros fed 200 mA | 97 to 103 mA | 99.45 mA | fs_hot | met |
-| sharing under mismatch, sigma | at most 2 % | 1.13 % | tt, 30 samples | met |
+| sharing under mismatch, sigma | at most 2 % | 1.21 % | tt, 30 samples | met |
 | voltage loop phase margin | at least 45 deg | 50.3 deg | fs_hot | met |
 | shunt loop phase margin | at least 45 deg | 50.7 deg | fs_hot | met |
 | equaliser loop phase margin | at least 45 deg | 48.2 deg | fs_hot | met |
-| FVF loop phase margin | at least 45 deg | 55.3 deg | ff_hot | met |
-| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 9.12 mV | fs_hot | met |
+| FVF loop phase margin | at least 45 deg | 55.9 deg | ff_hot | met |
+| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 9.11 mV | fs_hot | met |
 | overhead at 100 mA | at most 600 uA | 568 uA | tt | met |
 | bias start-up | 90 to 110 % | 100 % | every corner | met |
 | output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 66.5 nV/rtHz | ff_hot | stretch, met |
@@ -319,17 +329,17 @@ whole macro on transistors.
 | the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0.0001 mV | ff_hot | met |
 | clamp onset over VREF, mean less 3 sigma (project) | at least 4 mV | 6.93 mV | ss_cold, 30 samples | met |
 | VIN through load steps (project) | 1.45 to 1.90 V | 1.476 / 1.860 V | ss_cold / ff_hot | met |
-| voltage loop with VIN held (project) | at least 45 deg | 53.4 deg | ff_hot | met |
+| voltage loop with VIN held (project) | at least 45 deg | 53.9 deg | ff_hot | met |
 | two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.64 mV, 0.008 mV | ss_cold / ff_hot | met |
 | saturation margin of the tightest devices (project) | at least 50 mV | 69.2 mV | ss_cold | met |
 | model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.7 / 1000.1 | fs_hot / ss_cold | met |
 | monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -0.68 % | ff_hot | met |
-| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 4.44 % | tt, 30 samples | stretch |
+| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 4.27 % | tt, 30 samples | stretch |
 | monitor hold loop phase margin (project) | at least 45 deg | 60.8 deg | ss_cold | met |
 | under-shunt injector's current into FB in regulation, share of VOUT (project) | within 1 mV | 0.016 mV | ff_hot | met |
 | under-shunt loop in overload, phase margin (project) | at least 45 deg | 58.9 deg | ff_hot | met |
-| the same, gain margin (project) | at least 10 dB | 13.4 dB | fs_hot | met |
-| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | 6.16 / 8.17 mA | tt, 30 samples | met |
+| the same, gain margin (project) | at least 10 dB | 13.3 dB | fs_hot | met |
+| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | 6.09 / 8.19 mA | tt, 30 samples | met |
 | overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -4.81 mV | fs_hot | met |
 | shunt current held in that overload (project) | at least 4 mA | 6.89 mA | ff_hot | met |
 | two macros fed 200 mA, one overloaded to 130 mA (project) | 97 to 103 mA | 99.19 mA | fs_hot | met |
@@ -337,16 +347,16 @@ whole macro on transistors.
 | overshoot on the return to range (project) | at most 10 % | 0.55 % | ss_cold | met |
 | VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.12 mV | ff_hot | met |
 | overvoltage clamp's current at VIN = 1.90 V (project) | at most 10 uA | 7.12 uA | ff_hot | met |
-| clamp onset at the tap, sigma (project) | at most 2 mV | 1.12 mV | tt, 30 samples | met |
+| clamp onset at the tap, sigma (project) | at most 2 mV | 1.10 mV | tt, 30 samples | met |
 | VIN at 10 uA of clamp current, mean less 3 sigma (project) | at least 1.90 V | 1.910 V | tt, ff_hot and fs_hot, 30 samples each | met |
 | VIN at 70 mA of clamp current, mean plus 3 sigma (project) | at most 1.95 V | 1.938 V | tt, 30 samples | met |
 | VIN at 240 mA steady, both outputs (project) | at most 1.95 V | 1.930 V | ff_hot | met |
-| VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.980 V | ff_hot | met |
+| VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.981 V | ff_hot | met |
 | VOUT through that step and back (project) | within 50 mV | -71.7 mV | ss_cold | missed, pending |
-| one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.966 / 1.927 V | ff_hot | met |
+| one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.967 / 1.927 V | ff_hot | met |
 | the remaining macro's VOUT through the disconnection and reconnection (project) | within 50 mV | -114.2 mV | ff_hot | missed, pending |
 | share 70 us after the reconnection (project) | within 3 % | -0.30 % | fs_hot | met |
-| overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 61.4 deg | tt | met |
+| overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 60.9 deg | tt | met |
 | core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.82 | fs_hot | met |
 
 The two rows missed are the output's deviation when the chain current changes faster than the
@@ -369,8 +379,11 @@ planted faults, an equaliser with its inputs swapped in the schematic and the la
 The macro's configuration holds two more faults, both caught in that run at every corner. One
 is the sense unit drawn with L = 0.9 um in the schematic and the layout alike, which LVS cannot
 see and the model bench's k (row model_k) catches. The other is the overvoltage clamp's divider
-with its ends swapped (tests/faults/ovp_divider.patch), caught by the row ovp_off. The core's
-area is 83,363 um2 (tolmir_core.area_um2).
+with its ends swapped (tests/faults/ovp_divider.patch), caught by the row ovp_off. The three
+power blocks' configurations pass whole as well, with DRC, LVS, extraction, LEF and their rows
+at the four corners, and R3's cut-strap fault caught by its row. The drawn areas are 83,363 um2
+(tolmir_core), 2,992 um2 (tolmir_m4), 524 um2 (tolmir_r3_array) and 1,523 um2
+(tolmir_ovp_clamp), as signoff reports them (CELL.area_um2).
 
 Inner figures printed by the chain bench in the same run: G at each chain plateau spans 0.16 V
 (ss_cold, 80 mA) to 0.64 V (ff_hot, 120 mA), the equaliser residual (sense drain minus VOUT)
@@ -382,19 +395,23 @@ spread (3.2 to 4.9 kohm). The input resistance, the slope of VIN against the inp
 and 3.61 ohm at fs_hot, which is R3/k at each corner.
 
 `make crossings` ran each block's shortest bench, ovpstep and ovppar among them (13 benches),
-at the ten crossing corners on 2026-12-23 (130 runs, runs/crossings.md, schematic with the
-extracted core): ss and ff at the far temperatures, tt at -40 C and 105 C, ss at -40 C with res
+at the ten crossing corners on 2026-12-23 (130 runs, runs/crossings.md), on the circuit of the
+morning's CI run, before the power blocks were drawn (schematic with the extracted core): ss and ff at the far temperatures, tt at -40 C and 105 C, ss at -40 C with res
 and cap high, ff at 105 C with res and cap low, and the two skews at both temperatures. Every
 row was met at every crossing except the two pending rows above (ovp_step_vout missed at nine
 crossings, worst -75.1 mV at slow NMOS with fast PMOS and -40 C; ovp_open_vout at all ten, worst
 -140.4 mV at ss, -40 C, res and cap high). The tightest met figures there are the voltage loop
 with VIN held (48.3 deg at ff, -40 C), the FVF loop (46.0 deg at ss, -40 C, res and cap high),
 the VIN peak of the overvoltage step (1.982 V at slow NMOS with fast PMOS, 105 C) and the
-static error (6.2 mV at ss, 105 C).
+static error (6.2 mV at ss, 105 C). It was not run again with the power blocks drawn. Spot runs
+with their extractions at the tightest crossings moved those figures by under 1 degree and
+1 mV (fvfloop at ss, -40 C, res and cap high 46.9 degrees, loop with VIN held at ff, -40 C
+48.7 degrees, ovpstep's peak at slow NMOS with fast PMOS and 105 C 1.982 V).
 
 The model agrees with the transistors within 0.37 mV on VIN at every corner (row
 model_agreement above), and within 3.0 mV from 160 to 240 mA, where the overvoltage clamp holds
-VIN (model bench in `make records` on 2026-12-23, runs model_tt to model_fs_hot; the 3.0 mV is
+VIN (model bench in `make records` on 2026-12-23 on the morning's circuit, runs model_tt to
+model_fs_hot; the 3.0 mV is
 fs_hot at 160 mA, where the clamp's onset meets the law). The long records of the same run
 (runs/records.md) give a share sigma of 0.91 % over 1,000 mismatch draws of two macros at tt,
 against 1.12 % from the share bench's own 30 samples, so the model reads the spread about a
@@ -403,20 +420,23 @@ bench showed, so both figures rest on 30 samples, whose sigma is uncertain by ab
 and it leaves out the overhead's spread. Power-up on the model over 72 cases (four corners, both
 outputs, 80 to 120 mA, 0 to 60 mA of load) gives at most 5.88 % of overshoot and 1.835 V at
 VIN, and reads the overshoot 0.4 to 3.2 points under the transistors of the same cases of the
-CI record, most at ff_hot, so the transistor figures stand for the margin. `make ramp` on
-2026-12-23 (runs/ramp.md, transistors with the extracted core at tt) keeps the two macros within
+morning's CI record, most at ff_hot, so the transistor figures stand for the margin. The
+records were not run again with the power blocks drawn. `make ramp` on 2026-12-23 (runs/ramp.md,
+transistors with the extracted core at tt, also before the power blocks were drawn) keeps the two macros within
 0.04 % of an even share from 160 to 200 mA. Its largest imbalance, 90 %, lies below the
 operating range at 78 mA, where the 1.0 V macro has reached its setting while VIN is still under
 VOFS and the 1.2 V macro takes the rest.
 
-In the CI run above, with the machine's 8 cores to itself, the core's configuration took about
-4 minutes (its two faults 151 s) and the macro's rows 907 s, with its faults 244 s, 1485 s in
-all with the drawn core and pytest. The benches simulate 15 core devices in place of the 2,435
+In the CI run above, with the machine's 8 cores to itself, the four drawn cells' configurations
+ran side by side in about 5 minutes (the core's faults 176 s, R3's fault 98 s), and the macro's
+rows took 938 s, with its faults 263 s, 1574 s in all with the layouts and pytest. The benches simulate 15 core devices in place of the 2,435
 that Magic extracts flat. Each CI log prints its own wall time on its last line.
 
 signoff/pending holds the two rows of the output's deviation above, each with its attempts and
-figures, and the monitor's spread against its 2 % aim (4.44 % over 30 samples, stretch row
-monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt.
+figures, the monitor's spread against its 2 % aim (4.27 % over 30 samples, stretch row
+monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt, and the
+overvoltage clamp's replica, which lies in another width bin of the kit's models than the
+clamp's fingers.
 
 ## Design review
 

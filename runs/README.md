@@ -2,11 +2,12 @@
 
 | File | Made by | Contents |
 |---|---|---|
-| signoff-DATE-table.md | `signoff run signoff/tolmir.toml` inside .ci/run on a clean clone, copied from build/signoff/tolmir/spec/table.md | the macro's specification table of that run, with the core's merged extraction |
+| signoff-DATE-table.md | `signoff run signoff/tolmir.toml` inside .ci/run on a clean clone, copied from build/signoff/tolmir/spec/table.md | the macro's specification table of that run, with the drawn cells' extractions |
 | signoff-DATE-values.csv | the same run, from build/signoff/tolmir/spec/values.csv | every judged value by row and corner |
 | signoff-DATE-verdict.txt | the same run, its check lines and verdict | SIGNOFF OPEN or PASS |
 | core-DATE-verdict.txt | `signoff run signoff/core.toml` in the same CI run | the drawn core's checks and verdict |
 | core-DATE-values.csv | the same run, from build/signoff/core/spec/values.csv | the core's copy ratios by corner |
+| CELL-DATE-verdict.txt, CELL-DATE-values.csv | `signoff run signoff/CELL.toml` in the same CI run, for tolmir_m4, tolmir_r3_array and tolmir_ovp_clamp | each drawn power block's checks, verdict and row values by corner |
 | crossings.md | `make crossings` (benches/crossings.py), generated | each block's shortest bench at the crossing corners |
 | records.md | `make records` (benches/records.py), generated | share statistics over 1,000 mismatch draws of the model against the share bench's 30 samples, and the model's power-up sweeps against the CI record, with the commands |
 | records_share.csv | the same run, generated | the 1,000 draws of one macro's share |
