@@ -709,7 +709,8 @@ def generated_blocks(stamp, record, specs, pending, results, area, runs):
     header = ["Row", "Limit", "Worst", "Where", "Range", "Status"]
     blocks = {}
     blocks["figures"] = ([f"From the CI record of {stamp} (runs/signoff-{stamp}-table.md). Transistors with "
-                          "the extracted core, the other nine blocks from their schematics.", ""]
+                          "the four drawn cells extracted (tolmir_core, tolmir_m4, tolmir_r3_array, tolmir_ovp_clamp), "
+                          "the other blocks from their schematics.", ""]
                          + rst_table(header, record_rows(table, specs, pending, True)))
     blocks["project"] = ([f"From the same CI record of {stamp}, on the same netlists.", ""]
                          + rst_table(header, record_rows(table, specs, pending, False)))

@@ -165,13 +165,14 @@ diode, at 80, 100 and 120 mA and both output voltages.
 Three more leaves are drawn, each by a short gdstk script in layout/ with its own Make target
 (`make layout-CELL`, part of `make layout`), which writes the GDS, Magic's extraction with its
 equal fingers merged (capacitance only) and a LEF written by Magic into build/lef/. Each has a
-configuration of kind analog in signoff/ (DRC, LVS, extraction, LEF and one row on the block
+configuration of kind analog in signoff/ (DRC, LVS, extraction, LEF and rows on the block
 alone at the four corners), and every macro bench simulates its extraction. Each script checks
 its straps against the average-current limits of the kit's technology LEF for sky130_fd_sc_hd
 at 90 C, halved for 105 C, and stops if a layer or via is over. Where a ratio depends on the
 straps, it also solves their drop from the drawn geometry, because the extraction holds no
-resistance. The figures in this section are the scripts' own prints and the blocks' own
-signoff runs of 2026-12-23.
+resistance. The figures in this section are the scripts' own prints in `make layout` and the
+blocks' rows in the CI run of 2026-12-23 at commit 7202bad (runs/CELL-2026-12-23-values.csv),
+all on the extracted layouts.
 
 tolmir_m4 (119.7 x 25.0 um) is one row of 105 gates at a 1.1 um pitch: a dummy, 50 shunt
 fingers, a dummy, the sense finger, a dummy, 50 shunt fingers and a dummy, inside a p-tap ring
