@@ -437,7 +437,8 @@ signoff/pending holds the two rows of the output's deviation above, each with it
 figures, the monitor's spread against its 2 % aim (4.27 % over 30 samples, stretch row
 monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt, and the
 overvoltage clamp's replica, which lies in another width bin of the kit's models than the
-clamp's fingers.
+clamp's fingers, and the macro's area estimate, 0.308 mm2 against the 0.3 mm2 budget
+(datasheet, section Area), of which the MIM capacitors are 0.14 mm2.
 
 ## Design review
 
