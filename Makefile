@@ -66,9 +66,9 @@ layout-tolmir_ovp_clamp:
 	$(PYTHON) layout/tolmir_ovp_clamp.py
 	mkdir -p build/layout build/lef
 	rm -f build/layout/tolmir_ovp_clamp.partial.spice build/lef/tolmir_ovp_clamp.partial.lef
-	cd build/layout && GDS=../gds/tolmir_ovp_clamp.gds OUT=tolmir_ovp_clamp.partial.spice \
+	cd build/layout && CELL=tolmir_ovp_clamp GDS=../gds/tolmir_ovp_clamp.gds OUT=tolmir_ovp_clamp.partial.spice \
 	  LEF=../lef/tolmir_ovp_clamp.partial.lef $(MAGIC) -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tolmir_ovp_clamp.tcl \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/leaf.tcl \
 	  > tolmir_ovp_clamp.log
 	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_ovp_clamp.partial.spice
 	test -s build/layout/tolmir_ovp_clamp.partial.spice
@@ -82,9 +82,9 @@ layout-tolmir_m4:
 	$(PYTHON) layout/tolmir_m4.py
 	mkdir -p build/layout build/lef
 	rm -f build/layout/tolmir_m4.partial.spice build/lef/tolmir_m4.partial.lef
-	cd build/layout && GDS=../gds/tolmir_m4.gds OUT=tolmir_m4.partial.spice LEF=../lef/tolmir_m4.partial.lef \
+	cd build/layout && CELL=tolmir_m4 GDS=../gds/tolmir_m4.gds OUT=tolmir_m4.partial.spice LEF=../lef/tolmir_m4.partial.lef \
 	  $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/tolmir_m4.tcl > tolmir_m4.log
+	  ../../layout/leaf.tcl > tolmir_m4.log
 	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_m4.partial.spice
 	test -s build/layout/tolmir_m4.partial.spice
 	test -s build/lef/tolmir_m4.partial.lef
@@ -99,9 +99,9 @@ layout-tolmir_r3_array:
 	$(PYTHON) layout/tolmir_r3_array.py
 	mkdir -p build/layout build/lef
 	rm -f build/layout/tolmir_r3_array.partial.spice build/lef/tolmir_r3_array.partial.lef
-	cd build/layout && GDS=../gds/tolmir_r3_array.gds OUT=tolmir_r3_array.partial.spice \
+	cd build/layout && CELL=tolmir_r3_array GDS=../gds/tolmir_r3_array.gds OUT=tolmir_r3_array.partial.spice \
 	  LEF=../lef/tolmir_r3_array.partial.lef $(MAGIC) -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/tolmir_r3_array.tcl > tolmir_r3_array.log
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/leaf.tcl > tolmir_r3_array.log
 	sed -E -i 's/ M=([0-9]+)( |$$)/ M=\1 mult=\1\2/' build/layout/tolmir_r3_array.partial.spice
 	sed -E -i -e 's/^X[0-9]+ ((LOAD_X|TAIL) X (LOAD_X|TAIL) AGND )/xmpair_x \1/' \
 	  -e 's/^X[0-9]+ ((LOAD_OFS|TAIL) VOFS (LOAD_OFS|TAIL) AGND )/xmpair_ofs \1/' build/layout/tolmir_r3_array.partial.spice

@@ -1,9 +1,9 @@
-# tolmir_ovp_clamp extracted as signoff extracts it, with the clamp's fingers merged into one device with M=n,
-# then its LEF; run from the output folder with GDS, OUT and LEF set
+# a drawn leaf extracted as signoff extracts it, with parallel fingers merged into one with M=n, and its LEF
+# run from the output folder with CELL, GDS, OUT and LEF set
 crashbackups stop
 drc off
 gds read $::env(GDS)
-load tolmir_ovp_clamp
+load $::env(CELL)
 select top cell
 expand
 port makeall
