@@ -91,7 +91,7 @@ amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 
 | Port | Kind | Range |
 |---|---|---|
 | VIN | power in | 1.45 to 1.90 V at 80 to 120 mA |
-| VOUT | power out | 1.2 V or 1.0 V, 0 to 60 mA, 1 uF with 100 mohm ESR off chip |
+| VOUT | power out | 1.2 V or 1.0 V, 0 to 60 mA, 1 uF off chip with 100 mohm in series, its ESR included; a lower ESR needs a series resistor that makes up 100 mohm, because the loop's margins rest on it |
 | TAP | strap | open for 1.2 V, tied to VOUT for 1.0 V |
 | VREF | input | 0.6 V through 10 kohm, gate only |
 | VOFS | input | 1.25 V through 10 kohm, gate only |
