@@ -182,7 +182,7 @@ def build(folder):
             a1_delay = need(ea, "a1_delay_us", 1, "ea")[0] * 1e-6
 
     # monitor and under-shunt knee, at the law's VIN at 80 mA
-    simulate(folder, "monitor", {"ib_cmp": currents["cmp"], "supply": core_vin[0]})
+    simulate(folder, "monitor", {"ib_cmp": currents["cmp"], "supply": core_vin[0], "g_array": g_core[0]})
     monitor_q, sense_ratio, usp_knee = monitor_draw(folder / "monitor.txt")
 
     # overvoltage clamp

@@ -34,13 +34,17 @@ rofs_a10 ofs vofs_a10 10k
 rref_b10 ref vref_b10 10k
 rofs_b10 ofs vofs_b10 10k
 
-xa12 vin_a12 vout_a12 tap_a12 vref_a12 vofs_a12 0 0 imon_a12 tolmir
+xa12 vin_a12 vout_a12 tap_a12 vref_a12 vofs_a12 0 pgnd_a12 imon_a12 tolmir
+vpg_a12 pgnd_a12 0 0
 rimon_a12 imon_a12 0 50k
-xb12 vin_b12 vout_b12 tap_b12 vref_b12 vofs_b12 0 0 imon_b12 tolmir
+xb12 vin_b12 vout_b12 tap_b12 vref_b12 vofs_b12 0 pgnd_b12 imon_b12 tolmir
+vpg_b12 pgnd_b12 0 0
 rimon_b12 imon_b12 0 50k
-xa10 vin_a10 vout_a10 vout_a10 vref_a10 vofs_a10 0 0 imon_a10 tolmir
+xa10 vin_a10 vout_a10 vout_a10 vref_a10 vofs_a10 0 pgnd_a10 imon_a10 tolmir
+vpg_a10 pgnd_a10 0 0
 rimon_a10 imon_a10 0 50k
-xb10 vin_b10 vout_b10 vout_b10 vref_b10 vofs_b10 0 0 imon_b10 tolmir
+xb10 vin_b10 vout_b10 vout_b10 vref_b10 vofs_b10 0 pgnd_b10 imon_b10 tolmir
+vpg_b10 pgnd_b10 0 0
 rimon_b10 imon_b10 0 50k
 
 * 1 uF with 100 mohm each
@@ -53,7 +57,7 @@ resr_a10 esr_a10 0 0.1
 cout_b10 vout_b10 esr_b10 1u
 resr_b10 esr_b10 0 0.1
 
-.save v(vin_a12) v(vin_b12) v(vin_a10) v(vin_b10)
+.save v(vin_a12) v(vin_b12) v(vin_a10) v(vin_b10) i(vpg_a12) i(vpg_b12) i(vpg_a10) i(vpg_b10)
 + v(vout_a12) v(vout_b12) v(vout_a10) v(vout_b10)
 
 .control
@@ -61,7 +65,7 @@ set numdgt=15
 tran 100n 1200u 0 1u
 
 * each case 600 us after the overload: VOUT against its setting, VIN, the
-* peak over the setting after the overload, and VOUT late in the overload
+* peak over the setting after the overload, and VOUT, VIN and the shunt late in the overload
 set settings = ( 1.2 1.2 1.0 1.0 )
 set index = 1
 foreach case a12 b12 a10 b10
@@ -70,12 +74,17 @@ foreach case a12 b12 a10 b10
   meas tran vin_late avg v(vin_$case) from=1180u to=1200u
   meas tran peak max v(vout_$case) from=601u to=1200u
   meas tran vout_over avg v(vout_$case) from=580u to=600u
+  meas tran vin_over avg v(vin_$case) from=580u to=600u
+  meas tran shunt_over avg i(vpg_$case) from=580u to=600u
   let err = 1000 * (vout_late - $vset)
   let over = 100 * (peak / $vset - 1)
   echo "vout_err_mv = $&err"
   echo "vin_v = $&vin_late"
   echo "overshoot_pct = $&over"
+  let value = 1000 * shunt_over
   echo "over_vout_v = $&vout_over"
+  echo "over_vin_v = $&vin_over"
+  echo "over_shunt_ma = $&value"
   let index = $index + 1
   set index = $&index
 end

@@ -21,7 +21,7 @@ xr3 VIN VOFS IREF_SRC AGND IB_FVF FVF_OUT FVF_GATE tolmir_r3
 xdiv VOUT TAP FB_DIV AGND tolmir_div
 xclamp VIN AGND PGND VREF FB_AMP G H IB_CMP tolmir_clamp
 xmon VIN VOUT MSNS_OUT MSNS_AMP IMON MRG AGND IB_CMP tolmir_mon
-xusp VIN MRG USP_OUT AGND IB_CMP tolmir_usp
+xusp VIN MRG G USP_OUT AGND IB_CMP tolmir_usp
 xovp VIN AGND VREF OVP_TAP OVP_IN IB_CMP OVP_CG tolmir_ovp
 xovp_clamp VIN OVP_CG PGND tolmir_ovp_clamp
 .ends

@@ -767,3 +767,49 @@ on 2026-12-23).
      - End fingers on LOAD_OFS (D B A A B D).
      - stability_fvf at every corner; the fvfloop crossing (46.9 degrees at ss, -40 C, res and
        cap high).
+
+The macro was then run through slow chain ramps from zero, deep overloads and long chain
+outages (R6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - ss_cold, chain ramped from zero in 1 ms into 40 ohm: A4's NMOS pair starves under
+       0.7 V, the protection loses the monitor and VOUT stays at 0.
+     - serious
+     - PMOS pair in A4; the injector supplied through half a pass unit on G.
+     - slowramp_vout, slowramp_vin, overload_vout and overload_vin at every corner.
+
+The change for R6-1 was read by a fresh reviewer with the specification before it was kept (LG).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LG-1
+     - ss_cold, 80 mA into 6 ohm: the injector's supply drops 43 to 69 mV and the shunt held
+       falls from 5.45 and 4.38 mA to 3.83 and 2.33 mA (1.2 and 1.0 V).
+     - minor
+     - Not mended: a whole pass unit held 3.52 to 7.08 mA but passed more than the dead zone
+       with the array off at ff_hot, and that equilibrium returned.
+     - usp_shunt_floor at 9 and 12 ohm; runs/usp_recovery_attempts.csv.
+   * - LG-2
+     - 200 mA demanded at 80 mA: the protection never takes over, the shunt is off and VIN
+       falls to 1.107 to 1.341 V, because the mirror into FB runs in triode there. This
+       predates the change.
+     - minor
+     - Not mended: a change of the protection's reach. The macro returns within 6.3 mV.
+     - the overload bench's printed over_shunt_ma and over_vin_v; signoff/pending.
+

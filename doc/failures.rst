@@ -478,3 +478,24 @@ Tap-ring corners in metal 1
 ---------------------------
 The first R3 drawing put met1 on adjacent sides of each tap ring as separate strips, which left
 notches at the corners that failed met1.2 in KLayout and Magic. One unbroken met1 ring fixed it.
+
+Under-shunt protection blind under A4's input range
+---------------------------------------------------
+A chain ramped from zero in 1 ms into a resistor taking 30 mA at 1.2 V left the macro with VOUT
+at 0 and VIN held by the overvoltage clamp at 1.929 V (ss_cold), and overloads at 80 mA to 130
+or 200 mA for 500 us left VOUT 0.69 to 1.03 V under its setting after the load came back
+(slowramp and overload benches, schematic with the drawn cells extracted). A slow ramp is an
+overload for as long as the chain is under the load's demand, and a deep overload aims VOUT at
+where the load takes the chain less the knee, 0.4 V and below. A4 held the sense finger's drain
+with an NMOS pair, whose tail starved once VOUT fell under about 0.7 V. The sense drain then
+went to 0, the monitor read no shunt current whatever M4 carried, and the protection kept FB
+lifted. A4 now has a PMOS pair as well, folded onto the NMOS pair's loads, so the hold works
+from VOUT near 0.
+
+With that pair in, the operating point of the monitor's loop bench at ff_hot (80 mA, 69 mA
+load) fell into a second state, with the array off, VOUT at 0, no shunt current and FB held
+over VREF by the injector alone, and the bench's chain trim ran away. The state stands whatever
+the monitor does, because nothing flows that it could see. The injector now draws its current
+through half a pass unit on G, so it cannot hold FB up once the array is off. Every case of
+both benches then returns within 6.3 mV at the four corners, and the runs are kept in
+runs/usp_recovery_attempts.csv.

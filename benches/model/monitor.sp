@@ -8,6 +8,7 @@ vout vout 0 1.2
 vpg pgnd 0 0
 vh h 0 0.9
 vfb fb 0 0.6
+vg g 0 {g_array}
 ibcmp ibsup ibcmp {ib_cmp}
 vibsup ibsup 0 {supply}
 
@@ -20,7 +21,7 @@ xm4 vout h pgnd msns tolmir_m4
 vsense msns_mon msns 0
 xmon vin_mon vout msns_mon msns_mon imon mrg 0 ibcmp tolmir_mon
 rimon imon 0 50k
-xusp vin_mon mrg fb 0 ibcmp tolmir_usp
+xusp vin_mon mrg g fb 0 ibcmp tolmir_usp
 
 .save i(vpg) i(vmon) i(vfb) i(vsense)
 

@@ -55,7 +55,8 @@ The shunt-current monitor copies the shunt current to IMON. One more 20/0.15 fin
 100 fingers of M4 shares their gate and source, so it carries a hundredth of the shunt current.
 Its drain must sit at M4's drain voltage for the ratio to hold over the shunt's range, so its
 current comes from VIN through a wide PMOS (Mr) whose gate A4 drives until the finger's drain
-equals VOUT. A unit of Mr, whose drain a cascode and A5 hold at the same voltage, sources
+equals VOUT. A4 has an NMOS and a PMOS input pair, because in an overload VOUT falls to 0.4 V and
+below, where the NMOS pair alone starves and the protection below would lose the monitor. A unit of Mr, whose drain a cascode and A5 hold at the same voltage, sources
 I_shunt / 10000 into IMON. The finger's current is shunt current that bypasses the pass array, so
 the pin current is the law's plus I_shunt / 100, which moves VIN by up to 4.8 mV at 120 mA of
 shunt, and the model carries it. When the shunt is drawn, the sense finger must sit at the
@@ -69,13 +70,22 @@ node U against a reference of about 250 nA, so under a knee of 7 to 8 mA of shun
 degenerated 10/2 PMOS lifts a current out of VIN. A 2.4 uA sink takes the first of it (the
 dead zone, 3.3 uA at fs_hot), and what passes is mirrored twice, the second time by
 standard-threshold PMOS that leak nothing, into FB. A1 then sees FB high and lowers VOUT until a
-resistive load takes the chain current less the knee, and VIN stays on the law. In regulation
+resistive load takes the chain current less the knee, and VIN stays on the law. The injector
+draws its current through half a pass unit whose gate is on G, so nothing reaches FB once the
+pass array is off. Without it the macro has a second equilibrium with the array off, VOUT at 0
+and FB held over VREF by the protection alone. In regulation
 U is held some 100 mV over the injector's threshold, and the injector's few nanoamps end in the
 sink, so FB sees nothing of it (the project row usp_off, the injector's share of VOUT, under
 0.02 mV at every CI corner). VREF is shared by every macro on a chip, so it is never pulled.
 The sensed shunt current carries COUT's charging current as well, so the integrator is slow
 (39 pF, and a 1.5 Mohm, 20 pF low-pass before the injector). It takes 150 to 200 us to take an
-overload over, and VIN leaves the law for that long.
+overload over, and VIN leaves the law for that long. Its reach ends between 130 and 200 mA of
+demand at 80 mA of chain, because the mirror into FB runs out of headroom once VIN has fallen
+to 1.1 to 1.35 V (overload bench). With 200 mA demanded the shunt stays off and VIN under the
+law, and the output still returns once the load is back. A chain that ramps up slowly from
+zero is an overload for as long as it is under the load's demand, and the macro comes out of it
+regulating (rows slowramp_vout and slowramp_vin for ramps of 1 and 3 ms, and overload_vout and
+overload_vin for overloads to 130 and 200 mA).
 
 The overvoltage clamp (OVP) is a shunt regulator from VIN to PGND for chain currents above what
 the law allows at 1.95 V (about 175 mA at tt, 147 mA at ff_hot), as when a parallel macro opens.
@@ -112,8 +122,8 @@ amplifier at once. The clamp conducts 1 mA at about 1.92 V and draws well under 
 | tolmir_r3_array | R3 (four 16 kohm units) and the FVF's input pair | yes |
 | tolmir_div | 1:2:3 divider of res_high_po units with a feed-forward capacitor | no |
 | tolmir_clamp | power-up clamp from FB into H with its leak canceller, chain-out hold of G and H | no |
-| tolmir_mon | monitor: Mr feeding the sense finger, A4 holding its drain at VOUT, output unit with cascode and A5 into IMON | no |
-| tolmir_usp | under-shunt protection: copy of Mr against a 250 nA reference on an integrating node held over the injector's threshold, low-pass, injector behind a 2.4 uA dead zone, standard-threshold mirror into FB | no |
+| tolmir_mon | monitor: Mr feeding the sense finger, A4 (NMOS and PMOS input pairs) holding its drain at VOUT, output unit with cascode and A5 into IMON | no |
+| tolmir_usp | under-shunt protection: copy of Mr against a 250 nA reference on an integrating node held over the injector's threshold, low-pass, injector supplied through half a pass unit on G behind a 2.4 uA dead zone, standard-threshold mirror into FB | no |
 | tolmir_ovp | overvoltage clamp's control: divider on VIN against VREF with feed-forward capacitors, two-stage amplifier with a standard-threshold output stage behind a 2 uA dead zone | no |
 | tolmir_ovp_clamp | the 400 um clamp device from VIN to PGND and its replica | yes |
 

@@ -23,6 +23,8 @@
 | monitor_attempts.csv | `signoff sim` of benches/mon.sp (30 samples at tt) and hand copies of its deck | attempts at the monitor ratio's spread at 10 mA of shunt, with each device's share |
 | dip_attempts.csv | `signoff sim` of benches/ovpstep.sp and benches/ovppar.sp, copies of their decks with one cell edited, and the runs of the review of the undershoot output | attempts at VOUT through the chain's return from 240 mA and a partner's reconnection |
 | ovp_clamp_attempts.csv | `make layout-tolmir_ovp_clamp` (the layout script's strap check) and `signoff run signoff/tolmir_ovp_clamp.toml` | attempts at the drawn overvoltage clamp's straps, its extraction's operating point and its ratio row, failures too |
+| usp_recovery_attempts.csv | `signoff sim` of benches/slowramp.sp, benches/overload.sp, benches/monloop.sp and the benches of the rows kept, and a copy of the overload deck with a short | attempts at the macro's return after slow chain ramps and deep overloads, the circuit as landed first |
+| hold_attempts.csv | `signoff sim` of benches/outage.sp and copies of its deck with another step or corner, and the benches of the rows kept | attempts at VIN's peak as the chain returns after 0.3 to 3 ms out, the circuit as landed first |
 | r3_layout_attempts.csv | `signoff sim` of benches/fvfloop.sp, copies of its deck with the leaf's netlist edited, and `signoff run signoff/tolmir_r3_array.toml` | the FVF loop's margin with the drawn input pair's end fingers on either load, and the cut-strap fault with either extraction |
 
 The records of 2026-12-21 are from the schematic before the core was drawn.
