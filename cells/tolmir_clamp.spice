@@ -92,6 +92,15 @@ xbd BROWN IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 xbk BROWN NE AGND AGND sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* latch of the hold
+* Once BROWN is up, xlt holds OK low, so that only NE ends the hold. With G
+* held at AGND the replica sees the whole of VIN as gate drive, and after a
+* 1 ms outage at ss_cold it let go while the returning chain was still
+* dragging G up. At 1/0.5 it keeps OK under 0.1 V against the replica with
+* VIN at 1.4 V.
+xlt OK BROWN AGND AGND sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * hold of G and H
 * As the power-up pull-downs in tolmir_bias. Without them the returning
 * chain current drags G up through the array's Cgs and VIN passes 2 V.
