@@ -178,6 +178,21 @@ reports, and a 0.5 uA sink keeps that enable low when VIN is too low for the pai
 (at ss_cold VIN fell to 0.56 V in an outage, the enable floated up and VIN reached 1.93 V on
 return).
 
+Hold released as the chain returns
+----------------------------------
+After 1 ms without the chain at ss_cold, VIN had sagged to 0.74 V and VOUT to 0.91 V. The bias
+still ran, so its pull-downs were off, and the hold's gate drive followed VIN at 0.69 V. With
+G held at AGND the replica saw the whole of the rising VIN as gate drive and released the hold
+within 0.25 us of the chain's return, while VIN was still rising. G was dragged to 0.79 V and
+VIN reached 2.12 V until A1's follower pulled G back about 1 us later. After shorter outages
+VIN stays near VOUT and hardly has to rise, and after 3 ms the bias has stopped, so its own
+pull-downs hold G as at power-up. Only outages near 1 ms failed: 2.12 V at ss_cold, 1.91 V at
+tt and -40 C and 2.04 V at ss and -40 C with res and cap high (outage bench, schematic with the
+drawn cells extracted). The hold is now latched by a small NMOS that keeps the replica's
+output low while the hold is on, so only the clamp's enable ends it, once FB nears VREF. At
+ss_cold VIN then waits near 1.4 V for about 2.5 us while VOUT recharges, and after 0.3 to 3 ms
+outages it peaks where it regulates (at most 1.647 V at ss_cold).
+
 Clamp onset too close to A1's offset
 ------------------------------------
 A1 holds FB up to 3.1 mV over VREF at ss_cold, and under mismatch the clamp's onset came

@@ -44,6 +44,9 @@ lvt output device takes that device's leak back out of H, which at fast PMOS and
 otherwise hide the onset. The same block holds G and H low while the chain is out: a fifth of a pass unit watches the array's gate drive, and when it can no longer carry
 4 uA with FB under VREF, G and H are pulled low as at the first power-up. Without this hold the
 returning chain current drags G up through the array's gate capacitance and VIN passes 2 V.
+The hold is latched, and only the enable from the clamp's pair ends it, once FB is within 7 to
+22 mV of VREF. While G is held at AGND the replica sees the whole of VIN as gate drive, so it
+would let go as soon as the returning chain lifts VIN, which is too early after a long outage.
 
 ## Protections and monitor
 
