@@ -15,7 +15,7 @@ vofs ofs 0 {vofs}
 rref ref vref_in 10k
 rofs ofs vofs_in 10k
 
-* TAP open (1.2 V) or tied to VOUT (1.0 V)
+* TAP open (1.2 V, 1 Tohm) or tied to VOUT (1.0 V, 1 mohm)
 xdut vin vout tap vref_in vofs_in 0 0 imon tolmir
 rtap tap vout {rtap}
 rimon imon 0 50k
@@ -27,8 +27,8 @@ resr esr 0 0.1
 .save v(vin) v(vout)
 
 .control
-* One macro a case, so that each run takes fine steps only around its own return. The
-* outage itself is slow and LTE control takes long steps there.
+* One macro a case, so that each run takes fine steps only around its own return. A 1 us
+* maximum step is enough, because LTE control takes fine steps through the return's spike.
 foreach strap 1e12 1e-3
   foreach length 3e-4 6e-4 1e-3 1.5e-3 3e-3
     alterparam outage = $length
