@@ -786,8 +786,15 @@ outages (R6).
      - serious
      - PMOS pair in A4; the injector supplied through half a pass unit on G.
      - slowramp_vout, slowramp_vin, overload_vout and overload_vin at every corner.
+   * - R6-2
+     - ss_cold, 120 mA back after 1 ms out: the hold's replica lets go while VIN is still
+       rising, G is dragged to 0.79 V and VIN peaks at 2.13 V.
+     - serious
+     - The hold is latched until the clamp's enable ends it.
+     - outage_vin_peak at every corner, 0.3 to 3 ms, both outputs.
 
-The change for R6-1 was read by a fresh reviewer with the specification before it was kept (LG).
+Each change was read by a fresh reviewer with the specification before it was kept, LG for
+R6-1 and LH for R6-2.
 
 .. list-table::
    :header-rows: 1

@@ -41,12 +41,16 @@ that starts to conduct about 14 mV over VREF (2.3 % of the setting) and gives 10
 30 to 40 mV over it, so the shunt takes the surplus as soon as VOUT passes its setting, until
 A3 takes H over. Behind a 0.5 uA dead zone it is off in regulation, and an off copy of its
 lvt output device takes that device's leak back out of H, which at fast PMOS and 105 C would
-otherwise hide the onset. The same block holds G and H low while the chain is out: a fifth of a pass unit watches the array's gate drive, and when it can no longer carry
-4 uA with FB under VREF, G and H are pulled low as at the first power-up. Without this hold the
-returning chain current drags G up through the array's gate capacitance and VIN passes 2 V.
-The hold is latched, and only the enable from the clamp's pair ends it, once FB is within 7 to
-22 mV of VREF. While G is held at AGND the replica sees the whole of VIN as gate drive, so it
-would let go as soon as the returning chain lifts VIN, which is too early after a long outage.
+otherwise hide the onset. The same block holds G and H low while the chain is out: a fifth of
+a pass unit watches the array's gate drive, and when it can no longer carry 4 uA with FB under
+VREF, G and H are pulled low as at the first power-up. The hold is latched, and only the
+enable from the clamp's pair ends it, once FB is within 7 to 22 mV of VREF. While G is held at
+AGND the replica sees the whole of VIN as gate drive, so unlatched it would let go as soon as
+the returning chain lifts VIN, and after about 1 ms out that was too early. Without the hold
+the returning chain current drags G up through the array's gate capacitance and VIN passes
+2 V. It covers the outages that the benches run, 5 us (powerup) and 0.3, 0.6, 1, 1.5 and 3 ms
+(outage, both outputs at 120 mA), after each of which VIN peaks where it regulates. After some
+3 ms out the bias has stopped as well, and its own pull-downs hold G as at power-up.
 
 ## Protections and monitor
 
