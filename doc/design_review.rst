@@ -820,3 +820,28 @@ R6-1 and LH for R6-2.
      - Not mended: a change of the protection's reach. The macro returns within 6.3 mV.
      - the overload bench's printed over_shunt_ma and over_vin_v; signoff/pending.
 
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LH-1
+     - ss_cold, chain ramped from 0 to 80 mA in 500 us into 12 ohm at 1.2 V: VOUT stays at
+       0.170 V with the shunt taking 66 mA, with and without the latch.
+     - serious
+     - R6-1, read on a copy without it. With it the same deck settles at 0.864 V, and at
+       0.720 V into 10 ohm at 1.0 V, where the load takes the chain less the knee.
+     - slowramp_vout and overload_vout at every corner.
+   * - LH-2
+     - A partner's reconnection at 200 mA: the reconnected macro stays held until its FB
+       nears VREF, and at ff_hot the remaining macro's own hold sets. The remaining macro's
+       dip reads -92.2 mV at ss_cold (-85.6 before) and -88.1 mV at ff_hot (-114.2 before).
+     - minor
+     - Not mended: the row is already unmet (R5-5), and keeping the hold out of a regulating
+       macro is a change of its trip.
+     - ovp_open_vout, on signoff/pending.

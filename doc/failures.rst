@@ -511,6 +511,8 @@ With that pair in, the operating point of the monitor's loop bench at ff_hot (80
 load) fell into a second state, with the array off, VOUT at 0, no shunt current and FB held
 over VREF by the injector alone, and the bench's chain trim ran away. The state stands whatever
 the monitor does, because nothing flows that it could see. The injector now draws its current
-through half a pass unit on G, so it cannot hold FB up once the array is off. Every case of
-both benches then returns within 6.3 mV at the four corners, and the runs are kept in
-runs/usp_recovery_attempts.csv.
+through half a pass unit on G, so it cannot hold FB up once the array is off. A whole unit, tried
+for more reach into 6 ohm, still passed more than the dead zone at ff_hot with the array off,
+and the second state came back. With half a unit every case of both benches returns within
+6.3 mV at the four corners (CI run of 2026-12-23 at commit e97a86f), and the attempts are kept
+in runs/usp_recovery_attempts.csv.

@@ -188,7 +188,7 @@ its straps against the average-current limits of the kit's technology LEF for sk
 at 90 C, halved for 105 C, and stops if a layer or via is over. Where a ratio depends on the
 straps, it also solves their drop from the drawn geometry, because the extraction holds no
 resistance. The figures in this section are the scripts' own prints in `make layout` and the
-blocks' rows in the CI run of 2026-12-23 at commit 7202bad (runs/CELL-2026-12-23-values.csv),
+blocks' rows in the CI run of 2026-12-23 at commit e97a86f (runs/CELL-2026-12-23-values.csv),
 all on the extracted layouts.
 
 tolmir_m4 (119.7 x 25.0 um) is one row of 105 gates at a 1.1 um pitch: a dummy, 50 shunt
@@ -297,12 +297,12 @@ plots in doc/plots/.
 ## Results
 
 The figures below are from the signoff run of the CI check on a clean clone on 2026-12-23
-(06:18 to 06:44 UTC, commit 7202bad, 1574 s), recorded in runs/signoff-2026-12-23-table.md
+(18:17 to 18:48 UTC, commit e97a86f, 1839 s), recorded in runs/signoff-2026-12-23-table.md
 (values in runs/signoff-2026-12-23-values.csv, verdict in runs/signoff-2026-12-23-verdict.txt)
 and the verdicts and values of the drawn cells' own configurations beside it
 (runs/core-2026-12-23-*, runs/tolmir_m4-2026-12-23-*, runs/tolmir_r3_array-2026-12-23-*,
 runs/tolmir_ovp_clamp-2026-12-23-*). The four drawn cells' configurations passed whole
-(SIGNOFF PASS). The macro's gave SIGNOFF OPEN: 49 of its 51 rows were met at every corner and
+(SIGNOFF PASS). The macro's gave SIGNOFF OPEN: 54 of its 56 rows were met at every corner and
 both planted faults were caught, and the two rows missed are on signoff/pending with their
 attempts (below the table). Corners are tt (25 C), ss_cold (-40 C, res and cap low), ff_hot
 (105 C, res and cap high) and fs_hot (slow NMOS with fast PMOS, 105 C, res and cap low). Every
@@ -315,11 +315,11 @@ model, with its parameters from block benches at the same corner, against the wh
 transistors.
 
 With the shunt device and R3 drawn and extracted, the mismatch rows at tt (30 fixed-seed
-samples) read a static-error sigma of 2.28 mV, a share sigma of 1.21 % and a monitor spread
-(sigma over mean at 10 mA of shunt) of 4.27 %, against 2.20 mV, 1.13 % and 4.44 % in the CI run
+samples) read a static-error sigma of 2.28 mV, a share sigma of 0.99 % and a monitor spread
+(sigma over mean at 10 mA of shunt) of 4.13 %, against 2.20 mV, 1.13 % and 4.44 % in the CI run
 of the same morning on the schematic leaves (commit 685f81d, kept in git at 5e09301). The
-monitor ratio over 10 to 120 mA reads -0.68 % at worst (ff_hot), and the static error 6.27 mV
-(ss_cold), as before.
+monitor ratio over 10 to 120 mA reads -0.51 % at worst (ff_hot), and the static error 6.27 mV
+(ss_cold).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -329,41 +329,46 @@ monitor ratio over 10 to 120 mA reads -0.68 % at worst (ff_hot), and the static 
 | static output error, 0 to 60 mA | within 15 mV | 6.27 mV | ss_cold | met |
 | static error under mismatch, sigma | reported | 2.28 mV | tt, 30 samples | stretch |
 | sharing, two macros fed 200 mA | 97 to 103 mA | 99.45 mA | fs_hot | met |
-| sharing under mismatch, sigma | at most 2 % | 1.21 % | tt, 30 samples | met |
+| sharing under mismatch, sigma | at most 2 % | 0.99 % | tt, 30 samples | met |
 | voltage loop phase margin | at least 45 deg | 50.3 deg | fs_hot | met |
-| shunt loop phase margin | at least 45 deg | 50.7 deg | fs_hot | met |
+| shunt loop phase margin | at least 45 deg | 50.8 deg | fs_hot | met |
 | equaliser loop phase margin | at least 45 deg | 48.2 deg | fs_hot | met |
-| FVF loop phase margin | at least 45 deg | 55.9 deg | ff_hot | met |
-| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 9.11 mV | fs_hot | met |
-| overhead at 100 mA | at most 600 uA | 568 uA | tt | met |
+| FVF loop phase margin | at least 45 deg | 55.6 deg | ff_hot | met |
+| load step, 5 to 60 mA, 100 ns edges | at most 50 mV | 9.09 mV | fs_hot | met |
+| overhead at 100 mA | at most 600 uA | 572 uA | tt | met |
 | bias start-up | 90 to 110 % | 100 % | every corner | met |
 | output noise at 10 kHz, 1.2 V | at most 150 nV/rtHz | 66.5 nV/rtHz | ff_hot | stretch, met |
-| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.37 mV | fs_hot | met |
+| model's VIN against transistors, 80 to 120 mA | within 20 mV | 0.38 mV | fs_hot | met |
 | VIN peak at power-up (project) | at most 1.95 V | 1.853 V | ff_hot | met |
 | VOUT overshoot at power-up (project) | at most 10 % | 8.20 % | ff_hot | met |
 | power-up at 120 mA and 80 mA, 5 us outage, VIN peak (project) | at most 1.95 V | 1.842 V | ff_hot | met |
 | the same cases, VOUT overshoot (project) | at most 10 % | 9.04 % | ff_hot | met |
 | the same cases, VOUT from 100 us to the end (project) | within 15 mV | 6.24 mV | ss_cold | met |
-| the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0.0001 mV | ff_hot | met |
+| the same cases, VOUT peak to peak from 190 to 200 us (project) | at most 2 mV | 0 mV | every corner | met |
+| VIN peak as 120 mA returns after 0.3 to 3 ms out, no load (project) | at most 1.90 V | 1.842 V | ff_hot | met |
 | clamp onset over VREF, mean less 3 sigma (project) | at least 4 mV | 6.93 mV | ss_cold, 30 samples | met |
 | VIN through load steps (project) | 1.45 to 1.90 V | 1.476 / 1.860 V | ss_cold / ff_hot | met |
 | voltage loop with VIN held (project) | at least 45 deg | 53.9 deg | ff_hot | met |
 | two macros, opposite load steps (project) | within 15 mV, ripple under 2 mV | 5.64 mV, 0.008 mV | ss_cold / ff_hot | met |
 | saturation margin of the tightest devices (project) | at least 50 mV | 69.2 mV | ss_cold | met |
 | model's k, core bench at the law's VIN (project) | 990 to 1010 | 999.7 / 1000.1 | fs_hot / ss_cold | met |
-| monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -0.68 % | ff_hot | met |
-| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 4.27 % | tt, 30 samples | stretch |
-| monitor hold loop phase margin (project) | at least 45 deg | 60.8 deg | ss_cold | met |
+| monitor ratio I(PGND)/I(IMON) against 10000, 10 to 120 mA (project) | within 5 % | -0.51 % | ff_hot | met |
+| the ratio at 10 mA under mismatch, sigma over mean (project) | reported | 4.13 % | tt, 30 samples | stretch |
+| monitor hold loop phase margin (project) | at least 45 deg | 53.6 deg | fs_hot | met |
 | under-shunt injector's current into FB in regulation, share of VOUT (project) | within 1 mV | 0.016 mV | ff_hot | met |
-| under-shunt loop in overload, phase margin (project) | at least 45 deg | 58.9 deg | ff_hot | met |
-| the same, gain margin (project) | at least 10 dB | 13.3 dB | fs_hot | met |
-| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | 6.09 / 8.19 mA | tt, 30 samples | met |
-| overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -4.81 mV | fs_hot | met |
-| shunt current held in that overload (project) | at least 4 mA | 6.89 mA | ff_hot | met |
+| under-shunt loop in overload, phase margin (project) | at least 45 deg | 59.7 deg | ff_hot | met |
+| the same, gain margin (project) | at least 10 dB | 12.6 dB | fs_hot | met |
+| knee under mismatch, mean less and plus 3 sigma (project) | 4 to 12 mA | 6.13 / 8.14 mA | tt, 30 samples | met |
+| overload at 80 mA, VIN against its own VIN in range (project) | within 20 mV | -4.82 mV | fs_hot | met |
+| shunt current held in that overload (project) | at least 4 mA | 6.91 mA | ff_hot | met |
 | two macros fed 200 mA, one overloaded to 130 mA (project) | 97 to 103 mA | 99.19 mA | fs_hot | met |
 | output error back in range (project) | within 15 mV | 6.25 mV | ss_cold | met |
-| overshoot on the return to range (project) | at most 10 % | 0.55 % | ss_cold | met |
-| VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.12 mV | ff_hot | met |
+| overshoot on the return to range (project) | at most 10 % | 0.54 % | ss_cold | met |
+| VOUT 300 us after chain ramps from zero of 1 and 3 ms into 30 mA at the setting (project) | within 15 mV | 5.63 mV | ss_cold | met |
+| VIN after those ramps (project) | 1.45 to 1.90 V | 1.568 / 1.735 V | ss_cold / ff_hot | met |
+| VOUT 600 us after overloads to 130 and 200 mA at 80 mA (project) | within 15 mV | 6.25 mV | ss_cold | met |
+| VIN after those overloads (project) | 1.45 to 1.90 V | 1.504 / 1.637 V | ss_cold / ff_hot | met |
+| VOUT peak to peak before, in and after the overload (project) | at most 2 mV | 0.07 mV | ff_hot | met |
 | overvoltage clamp's current at VIN = 1.90 V (project) | at most 10 uA | 7.12 uA | ff_hot | met |
 | clamp onset at the tap, sigma (project) | at most 2 mV | 1.10 mV | tt, 30 samples | met |
 | VIN at 10 uA of clamp current, mean less 3 sigma (project) | at least 1.90 V | 1.910 V | tt, ff_hot and fs_hot, 30 samples each | met |
@@ -372,7 +377,7 @@ monitor ratio over 10 to 120 mA reads -0.68 % at worst (ff_hot), and the static 
 | VIN peak, 100 to 240 mA step with 1 us edges (project) | at most 2.0 V | 1.981 V | ff_hot | met |
 | VOUT through that step and back (project) | within 50 mV | -71.7 mV | ss_cold | missed, pending |
 | one of two macros disconnected at 200 mA, VIN peak / while open (project) | 2.0 V / 1.95 V | 1.967 / 1.927 V | ff_hot | met |
-| the remaining macro's VOUT through the disconnection and reconnection (project) | within 50 mV | -114.2 mV | ff_hot | missed, pending |
+| the remaining macro's VOUT through the disconnection and reconnection (project) | within 50 mV | -115.4 mV | tt | missed, pending |
 | share 70 us after the reconnection (project) | within 3 % | -0.30 % | fs_hot | met |
 | overvoltage clamp loop phase margin at 240 mA (project) | at least 45 deg | 60.9 deg | tt | met |
 | core copy ratio, 80 to 120 mA, both outputs (project) | 990 to 1010 | 999.82 | fs_hot | met |
@@ -383,8 +388,10 @@ follows at once, but VIN reaches the law's value only as fast as A1 moves G, and
 microsecond the comparison holds the shunt at its 240 mA level, so COUT supplies the difference
 (-71.7 mV at ss_cold, -37.1 mV at best over the cases; only ff_hot meets 50 mV). At a partner's
 reconnection the partner powers up in triode and takes 170 to 190 mA of the chain for about
-4 us, so the remaining macro's pass current falls under its load (-83.9 to -114.2 mV over the
-corners). Three attempts are recorded in runs/dip_attempts.csv (compensation, a capacitor from
+4 us, so the remaining macro's pass current falls under its load (-79.5 to -115.4 mV over the
+corners). The chain-out hold is now latched, so the reconnected partner stays held until its FB
+nears VREF, which moved this figure from -85.6 to -92.2 mV at ss_cold and from -114.2 to
+-88.1 mV at ff_hot (the previous CI record against this one). Three attempts are recorded in runs/dip_attempts.csv (compensation, a capacitor from
 VIN to H, and an undershoot output on the power-up clamp, reviewed before it was built and not
 kept). Each figure would need a new loop, G following the chain faster than the voltage loop
 allows, or the partner's inrush held to its law during power-up, so both rows stay on
@@ -411,6 +418,9 @@ I_shunt/100 times 4 ohm (2.8 mV at 70 mA of shunt). At the other corners it is 4
 spread (3.2 to 4.9 kohm). The input resistance, the slope of VIN against the input current at
 80, 100 and 120 mA (static bench), is 3.98 ohm at tt, 3.20 ohm at ss_cold, 4.90 ohm at ff_hot
 and 3.61 ohm at fs_hot, which is R3/k at each corner.
+
+`make crossings`, `make records` and `make ramp` were not rerun after A4's PMOS pair, the
+injector's supply and the latched hold; the paragraphs below give their last runs.
 
 `make crossings` ran each block's shortest bench, ovpstep and ovppar among them (13 benches),
 at the ten crossing corners on 2026-12-23 (130 runs, runs/crossings.md), on the circuit of the
@@ -446,13 +456,14 @@ operating range at 78 mA, where the 1.0 V macro has reached its setting while VI
 VOFS and the 1.2 V macro takes the rest.
 
 In the CI run above, with the machine's 8 cores to itself, the four drawn cells' configurations
-ran side by side in about 5 minutes (the core's faults 176 s, R3's fault 98 s), and the macro's
-rows took 938 s, with its faults 263 s, 1574 s in all with the layouts and pytest. The benches simulate 15 core devices in place of the 2,435
+ran side by side in about 5 minutes (the core's faults 185 s, R3's fault 98 s), and the macro's
+rows took 1211 s, with its faults 260 s, 1839 s in all with the layouts and pytest. The benches simulate 15 core devices in place of the 2,435
 that Magic extracts flat. Each CI log prints its own wall time on its last line.
 
 signoff/pending holds the two rows of the output's deviation above, each with its attempts and
-figures, the monitor's spread against its 2 % aim (4.27 % over 30 samples, stretch row
-monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt, and the
+figures, the monitor's spread against its 2 % aim (4.13 % over 30 samples, stretch row
+monitor_ratio_sigma), which needs a larger sense device than one finger of the shunt, the
+under-shunt protection's reach, which ends between 130 and 200 mA of demand at 80 mA of chain, the
 overvoltage clamp's replica, which lies in another width bin of the kit's models than the
 clamp's fingers, and the macro's area estimate, 0.308 mm2 against the 0.3 mm2 budget
 (datasheet, section Area), of which the MIM capacitors are 0.14 mm2.
