@@ -25,7 +25,7 @@ xmout DOUT MRG VIN VIN sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1
 xcas IMON CG DOUT DOUT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* A4 bias, 10 uA tail from the comparison diode (2/2), 2 uA leg for the PMOS pair's 4 uA tail
+* A4 bias, 10 uA tail from the comparison diode (2/2)
 xa4_tail T4 IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -42,8 +42,8 @@ xa4_r Q4 VOUT T4 AGND sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 * chain less the knee, down to 0.4 V and below, and the NMOS pair's tail
 * starves under about 0.7 V (ss_cold). The lvt PMOS pair holds the sense drain
 * there. Each drain is folded onto the opposite side's load, the VOUT side
-* onto P4 (pull-up) and the sense side onto Q4 (pull-down). At ss_cold in
-* regulation it is cut off, at ff_hot both pairs conduct.
+* onto P4 (pull-up) and the sense side onto Q4 (pull-down). Its 4 uA tail
+* copies a 2 uA leg off the comparison diode.
 xa4_pb PB4 IB_CMP AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa4_pbd PB4 PB4 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1
